@@ -16,8 +16,8 @@ vd1 d1 0 {high * vdd}
 vd2 d2 0 {high * vdd}
 vd3 d3 0 {high * vdd}
 vd4 d4 0 {vdd}
-xdac vbn iref vctrl en enb d0 d1 d2 d3 d4 vdd 0 tail_dac
-xrep vbp vbn ib en enb vdd 0 replica_bias
+xdac vbn iref vctrl vmid en enb 0 d0 d1 d2 d3 d4 vdd 0 tail_dac
+xrep vbp vbn vmid ib en enb vdd 0 replica_bias
 
 * balance level
 * A cell with its outputs tied back to its inputs settles exactly at balance.

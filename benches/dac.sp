@@ -1,4 +1,4 @@
-tail DAC current over 32 codes at Vctrl 0.6 V, tails at their working drain voltage
+tail DAC current over 32 codes at Vctrl 0.6 V and over Vctrl, tails at their working drain voltage
 
 * supplies
 * The cells have their own source, so that its current is the tail current.
@@ -17,8 +17,8 @@ vd1 d1 0 {b1 * vdd}
 vd2 d2 0 {b2 * vdd}
 vd3 d3 0 {b3 * vdd}
 vd4 d4 0 {b4 * vdd}
-xdac vbn iref vctrl en enb d0 d1 d2 d3 d4 vdd 0 tail_dac
-xrep vbp vbn ib en enb vdd 0 replica_bias
+xdac vbn iref vctrl vmid en enb 0 d0 d1 d2 d3 d4 vdd 0 tail_dac
+xrep vbp vbn vmid ib en enb vdd 0 replica_bias
 
 * ring cells at balance
 * Outputs tied back to inputs put each tail at its working drain voltage.
@@ -65,30 +65,28 @@ let tail_code31_ma = current[31] * 1e3
 let range_ratio = current[31] / current[0]
 print step_min_pct step_max_pct tail_code0_ma tail_code31_ma range_ratio
 
-* Vctrl device slope at 0.9 V against 0.6 V, at code 16
+* Vctrl pair from 0.3 V to 0.9 V in 50 mV steps, at code 16
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam b2 = 0
 alterparam b3 = 0
 alterparam b4 = 1
-let slope = vector(4)
-let volts = vector(4)
-let volts[0] = 0.55
-let volts[1] = 0.65
-let volts[2] = 0.85
-let volts[3] = 0.95
+let tune = vector(13)
 let point = 0
-while point < 4
-  let level = volts[point]
+while point < 13
+  let level = 0.3 + 0.05 * point
   alterparam vc = $&level
   reset
   op
-  let const.slope[const.point] = -i(vcell) / 4
+  let const.tune[const.point] = -i(vcell) / 4
   let const.point = const.point + 1
 end
 setplot const
-let vctrl_slope_ratio = (slope[3] - slope[2]) / (slope[1] - slope[0])
-print vctrl_slope_ratio
+let tune_steps = 100 * (tune[1,12] - tune[0,11]) / tune[0,11]
+let vctrl_min_step_pct = vecmin(tune_steps)
+let vctrl_down_pct = 100 * (tune[6] - tune[0]) / tune[6]
+let vctrl_up_pct = 100 * (tune[12] - tune[6]) / tune[6]
+print vctrl_min_step_pct vctrl_down_pct vctrl_up_pct
 .endc
 
 .end

@@ -27,7 +27,11 @@ rk4 k4 code4 1k
 vct vcts 0 0.6
 rct vcts vctrl 1k
 
-xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 clk_i clk_q qro_top
+* calibration done, so the DAC's reference filter is in
+vdn dns 0 {vdd}
+rdn dns cal_done 1k
+
+xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 cal_done clk_i clk_q qro_top
 
 * next stages
 xli li clk_i vdl 0 sg13g2_inv_4

@@ -14,12 +14,12 @@ vd1 d1 0 0
 vd2 d2 0 0
 vd3 d3 0 0
 vd4 d4 0 {vdd}
-xdac vbn iref vctrl en enb d0 d1 d2 d3 d4 vdd 0 tail_dac
+xdac vbn iref vctrl vmid en enb 0 d0 d1 d2 d3 d4 vdd 0 tail_dac
 
 * loop under test
 * The probe sits between the OTA drain and the node that it drives, so both
 * sides keep their loading.
-xloop vbp vbn ib en enb od oout vdd 0 replica_loop
+xloop vbp vbn vmid ib en enb od oout vdd 0 replica_loop
 vinj oout od dc 0 ac 0
 iinj 0 oout dc 0 ac 0
 

@@ -1,4 +1,4 @@
-ring frequency at codes 15 and 16, Vctrl 0.6 V, with every tap load
+ring frequency at codes 15, 16, 0 and 31, Vctrl 0.6 V, with every tap load
 
 * supplies
 vdd vdd 0 {vdd}
@@ -13,13 +13,13 @@ xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
 ven ens 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)
 ren ens en 1k
 
-* code, 15 or 16 with sixteen = 1, each bit through a source impedance
-.param sixteen = 0
-vk0 k0 0 {(1 - sixteen) * vdd}
-vk1 k1 0 {(1 - sixteen) * vdd}
-vk2 k2 0 {(1 - sixteen) * vdd}
-vk3 k3 0 {(1 - sixteen) * vdd}
-vk4 k4 0 {sixteen * vdd}
+* code: bits 0 to 3 from low, bit 4 from high, each through a source impedance
+.param low = 1 high = 0
+vk0 k0 0 {low * vdd}
+vk1 k1 0 {low * vdd}
+vk2 k2 0 {low * vdd}
+vk3 k3 0 {low * vdd}
+vk4 k4 0 {high * vdd}
 rk0 k0 code0 1k
 rk1 k1 code1 1k
 rk2 k2 code2 1k
@@ -28,7 +28,11 @@ rk4 k4 code4 1k
 vct vcts 0 0.6
 rct vcts vctrl 1k
 
-xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 clk_i clk_q qro_top
+* calibration done, so the DAC's reference filter is in
+vdn dns 0 {vdd}
+rdn dns cal_done 1k
+
+xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 cal_done clk_i clk_q qro_top
 
 * next stages
 xli li clk_i vdl 0 sg13g2_inv_4
@@ -39,30 +43,60 @@ xld ld div_clk vdl 0 sg13g2_inv_2
 cld div_clk 0 5f
 
 .control
-save v(vdd) v(clk_i)
+save v(vdd) v(clk_i) v(xdut.r4p) v(xdut.r4n)
 
-* code 15, twenty periods after settling
-tran 4p 28n
+* code 15, fifteen periods after settling
+tran 4p 34n
 meas tran vsup avg v(vdd) from=1n to=2n
 let vh = 0.5 * vsup
-meas tran t15a when v(clk_i)=$&vh rise=1 from=16n
-meas tran t15b when v(clk_i)=$&vh rise=21 from=16n
-let f15_ghz = 20 / (t15b - t15a) / 1e9
-print f15_ghz
+meas tran t15a when v(clk_i)=$&vh rise=1 from=24n
+meas tran t15b when v(clk_i)=$&vh rise=16 from=24n
+let f15_ghz = 15 / (t15b - t15a) / 1e9
 
-* code 16
-alterparam sixteen = 1
+* code 16, with the taps' differential peak
+alterparam low = 0
+alterparam high = 1
 reset
-tran 4p 28n
+tran 4p 34n
 meas tran vsup avg v(vdd) from=1n to=2n
 let vh = 0.5 * vsup
-meas tran t16a when v(clk_i)=$&vh rise=1 from=16n
-meas tran t16b when v(clk_i)=$&vh rise=21 from=16n
-let f16_ghz = 20 / (t16b - t16a) / 1e9
-print f16_ghz
+meas tran t16a when v(clk_i)=$&vh rise=1 from=24n
+meas tran t16b when v(clk_i)=$&vh rise=16 from=24n
+let f16_ghz = 15 / (t16b - t16a) / 1e9
+let vd = v(xdut.r4p) - v(xdut.r4n)
+meas tran tap_peak_v max vd from=24n to=34n
 
+* code 0
+alterparam high = 0
+reset
+tran 4p 34n
+meas tran vsup avg v(vdd) from=1n to=2n
+let vh = 0.5 * vsup
+meas tran t0a when v(clk_i)=$&vh rise=1 from=24n
+meas tran t0b when v(clk_i)=$&vh rise=16 from=24n
+let f0_ghz = 15 / (t0b - t0a) / 1e9
+
+* code 31
+alterparam low = 1
+alterparam high = 1
+reset
+tran 4p 34n
+meas tran vsup avg v(vdd) from=1n to=2n
+let vh = 0.5 * vsup
+meas tran t31a when v(clk_i)=$&vh rise=1 from=24n
+meas tran t31b when v(clk_i)=$&vh rise=16 from=24n
+let f31_ghz = 15 / (t31b - t31a) / 1e9
+
+* figures
 let step_15_16_pct = 100 * (tran2.f16_ghz - tran1.f15_ghz) / tran1.f15_ghz
-print step_15_16_pct
+let band_top_pct = 100 * (tran4.f31_ghz - 2.5) / 2.5
+let band_bottom_pct = 100 * (2.5 - tran3.f0_ghz) / 2.5
+let tap_peak_code16_v = tran2.tap_peak_v
+let f_code0_ghz = tran3.f0_ghz
+let f_code15_ghz = tran1.f15_ghz
+let f_code16_ghz = tran2.f16_ghz
+let f_code31_ghz = tran4.f31_ghz
+print f_code0_ghz f_code15_ghz f_code16_ghz f_code31_ghz step_15_16_pct band_top_pct band_bottom_pct tap_peak_code16_v
 .endc
 
 .end

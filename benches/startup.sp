@@ -29,7 +29,12 @@ rk4 k4 code4 1k
 vct vcts 0 0.6
 rct vcts vctrl 1k
 
-xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 clk_i clk_q qro_top
+* calibration not done, as while the logic searches, so the DAC's
+* reference filter is bypassed
+vdn dns 0 0
+rdn dns cal_done 1k
+
+xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 cal_done clk_i clk_q qro_top
 
 * next stages
 * buffer loads as the clock tree's first inverter, and the counter's input

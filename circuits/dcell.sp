@@ -9,21 +9,16 @@ xm1 outn inp tail vss sg13_lv_nmos w=128u l=0.13u ng=32
 xm2 outp inn tail vss sg13_lv_nmos w=128u l=0.13u ng=32
 
 * tail
-* long L for output resistance; 5 um fingers so the replica takes a quarter
-xm3 tail vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+* L = 1 um for output resistance and flicker noise; 5 um fingers so the
+* replica takes a quarter
+xm3 tail vbn vss vss sg13_lv_nmos w=80u l=1u ng=16
 
 * symmetric loads
 * The diode half stays below |Vtp| at the working swing and clamps only
 * large excursions, so the triode half sets gL. Its width keeps vbp
-* between 0.1 V at ss_hot and 0.5 V at ff_cold.
+* above 0.05 V at ss_hot at code 31.
 xm4 outn outn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
-xm5 outn vbp vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xm5 outn vbp vdd vdd sg13_lv_pmos w=23u l=0.13u ng=4
 xm6 outp outp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
-xm7 outp vbp vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
-
-* wire loads
-* about 12 fF a node for the local output and the tail strap
-cw1 outp vss 12f
-cw2 outn vss 12f
-cw3 tail vss 5f
+xm7 outp vbp vdd vdd sg13_lv_pmos w=23u l=0.13u ng=4
 .ends dcell

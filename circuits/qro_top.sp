@@ -5,9 +5,13 @@
 * (cal_ctrl) connects at div_clk and code0 to code4.
 
 .subckt qro_top vdd vss iref en vctrl div_clk code0 code1 code2 code3 code4
-+ clk_i clk_q
++ cal_done clk_i clk_q
 * enable
 xien enb en vdd vss sg13g2_inv_2
+
+* reference filter bypass
+* The DAC's reference filter is bypassed until the calibration is done.
+xfast fast en cal_done vdd vss sg13g2_nand2_1
 
 * block biases
 * 2.5 DAC units each, 50 uA from the iref reference gate into every block
@@ -25,9 +29,9 @@ xc3 d3 code3 vdd vss sg13g2_buf_1
 xc4 d4 code4 vdd vss sg13g2_buf_1
 
 * ring, tails and DAC
-xcore r1p r1n r2p r2n r3p r3n r4p r4n vbp vbn iref vctrl en enb
+xcore r1p r1n r2p r2n r3p r3n r4p r4n vbp vbn iref vctrl vmid en enb fast
 + d0 d1 d2 d3 d4 vdd vss ring_core
-xrep vbp vbn ibr en enb vdd vss replica_bias
+xrep vbp vbn vmid ibr en enb vdd vss replica_bias
 
 * start-up pull
 * Tap r1p is pulled low from en rising until the RC has charged past the

@@ -3,23 +3,26 @@
 * mirror load, NMOS tail), NMOS source follower from the OTA output to vbp, rsil
 * divider for Vref = 0.67 VDD, cap_cmim compensation at the OTA output
 
-.subckt replica_loop vbp vbn ib en enb od oout vdd vss
+.subckt replica_loop vbp vbn vmid ib en enb od oout vdd vss
 * replica half cell
 * Quarter of a dcell side with the pair device fully on, so rep sits at
 * VDD - Vsw when the loop has settled.
 xr1 rep vdd rtail vss sg13_lv_nmos w=32u l=0.13u ng=8
-xr2 rtail vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xr2 rtail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4
 xr3 rep rep vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xr4 rep vbp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+xr4 rep vbp vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=1
 * off-side pair device for equal tail loading
 xr5 vdd vss rtail vss sg13_lv_nmos w=32u l=0.13u ng=8
 
 * swing reference divider
-* 4 kohm of rsil from vdd, taps at 0.67 VDD (vref) and 0.6 VDD (vhold).
+* 4 kohm of rsil from vdd, taps at 0.67 VDD (vref), 0.6 VDD (vhold) and
+* 0.525 VDD (vmid, the Vctrl pair's reference in tail_dac).
 * A swing of 0.33 VDD buys cell gain at ss_hot for 18 mV of tail headroom.
 xd1 vdd vref vss rsil w=1u l=188.6u
 xd2 vref vhold vss rsil w=1u l=40u
-xd3 vhold vss vss rsil w=1u l=342.9u
+xd3 vhold vmid vss rsil w=1u l=42.9u
+xd4 vmid vss vss rsil w=1u l=300u
+xcm vmid vss cap_cmim w=10u l=10u
 xcf vref vss cap_cmim w=10u l=10u
 
 * bias input
@@ -42,9 +45,11 @@ xo4 od om vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 xcc oout vss cap_cmim w=50u l=50u
 
 * follower to vbp
-* 100 uA sink; vbp can reach 0.05 V because the follower gate sits a Vgs higher
-xf1 vdd oout vbp vss sg13_lv_nmos w=8u l=0.13u ng=2
-xf2 vbp ib vss vss sg13_lv_nmos w=10u l=1u ng=2
+* 300 uA sink, so the pole at vbp, with the wider loads' gates on it, stays
+* well above the crossover at ff_cold. vbp can reach 0.05 V because the
+* follower gate sits a Vgs higher.
+xf1 vdd oout vbp vss sg13_lv_nmos w=24u l=0.13u ng=6
+xf2 vbp ib vss vss sg13_lv_nmos w=30u l=1u ng=6
 
 * hold while disabled
 * With en low the OTA is off and its output is tied to vhold, while the follower
@@ -60,6 +65,6 @@ cw2 rep vss 5f
 * closed loop
 * The OTA drain od and the node oout that it drives are separate ports of
 * replica_loop only so that the loop gain can be taken between them.
-.subckt replica_bias vbp vbn ib en enb vdd vss
-xloop vbp vbn ib en enb oout oout vdd vss replica_loop
+.subckt replica_bias vbp vbn vmid ib en enb vdd vss
+xloop vbp vbn vmid ib en enb oout oout vdd vss replica_loop
 .ends replica_bias

@@ -1,25 +1,40 @@
 * tail_dac: coarse and fine tail current for the ring
 * Topology: binary-weighted PMOS current-steering DAC (units 1, 2, 4, 8, 16 and a
-* fixed block of 37, one array) with PMOS switch pairs, summed into the NMOS diode
-* vbn that the four tails and the replica tail mirror; parallel long-L NMOS
-* Vctrl device with rsil degeneration, folded through a PMOS mirror into vbn
+* fixed block of 26, one array) with PMOS switch pairs, summed into the NMOS diode
+* vbn that the four tails and the replica tail mirror; Vctrl tuning by an
+* rsil-degenerated NMOS pair against vmid (0.525 VDD) that steers a tail of 32
+* units, the reference side sinking from vbn, with 32 units sourced into vbn
 
-.subckt tail_dac vbn iref vctrl en enb d0 d1 d2 d3 d4 vdd vss
+.subckt tail_dac vbn iref vctrl vmid en enb fast d0 d1 d2 d3 d4 vdd vss
 * reference diode
-* 2.5 units from the 50 uA that the iref pin sinks, so one unit is 20 uA.
-* The top level mirrors the block biases from the same gate. The gate net
-* carries about 3 pF of unit gates and no added decoupling, because the
-* generator's 50 uA alone slews it at power-up.
+* 2.5 mirror units of 4 um from the 50 uA that the iref pin sinks. The DAC
+* units are 4.6 um, so one unit is 23 uA. The top level mirrors the block
+* biases from iref directly.
 xref iref iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 
+* reference filter
+* An NMOS pseudo-resistor of 0.3 to 0.6 Mohm into about 24 pF of unit gates
+* and cap_cmim puts the pole near 15 kHz, so the noise of the diode and of
+* the pseudo-resistor itself is gone at 1 MHz. The NMOS stays on at every
+* corner where a PMOS with its gate at vss would not (iref sits at 0.34 V at
+* ss). The bypass shorts it while fast is high (en low or calibration not
+* done), because through the filter alone the unit gates take microseconds
+* to follow the diode after power-up and after each code change's kick.
+xfr iref vdd ug vss sg13_lv_nmos w=0.15u l=10u ng=1
+xfb iref fast ug vss sg13_lv_nmos w=2u l=0.13u ng=1
+xfc1 ug vdd cap_cmim w=75u l=75u
+xfc2 ug vdd cap_cmim w=75u l=75u
+
 * unit sources
-* 2 um fingers at L = 1 um keep a unit near 1.5% sigma
-xu0 s0 iref vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-xu1 s1 iref vdd vdd sg13_lv_pmos w=8u l=1u ng=4
-xu2 s2 iref vdd vdd sg13_lv_pmos w=16u l=1u ng=8
-xu3 s3 iref vdd vdd sg13_lv_pmos w=32u l=1u ng=16
-xu4 s4 iref vdd vdd sg13_lv_pmos w=64u l=1u ng=32
-xuf sf iref vdd vdd sg13_lv_pmos w=148u l=1u ng=74
+* 2.3 um fingers at L = 1 um, about 0.9% sigma a unit
+xu0 s0 ug vdd vdd sg13_lv_pmos w=4.6u l=1u ng=2
+xu1 s1 ug vdd vdd sg13_lv_pmos w=9.2u l=1u ng=4
+xu2 s2 ug vdd vdd sg13_lv_pmos w=18.4u l=1u ng=8
+xu3 s3 ug vdd vdd sg13_lv_pmos w=36.8u l=1u ng=16
+xu4 s4 ug vdd vdd sg13_lv_pmos w=73.6u l=1u ng=32
+xuf sf ug vdd vdd sg13_lv_pmos w=119.6u l=1u ng=52
+xut st ug vdd vdd sg13_lv_pmos w=147.2u l=1u ng=64
+xup sp ug vdd vdd sg13_lv_pmos w=147.2u l=1u ng=64
 
 * code steering
 * An unselected unit is steered into the dump diode, which sits at the vbn
@@ -40,41 +55,49 @@ xs1 s1 n1 vbn vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xs2 s2 n2 vbn vdd sg13_lv_pmos w=4u l=0.13u ng=4
 xs3 s3 n3 vbn vdd sg13_lv_pmos w=8u l=0.13u ng=8
 xs4 s4 n4 vbn vdd sg13_lv_pmos w=16u l=0.13u ng=16
-xsf sf enb vbn vdd sg13_lv_pmos w=37u l=0.13u ng=37
+xsf sf enb vbn vdd sg13_lv_pmos w=26u l=0.13u ng=26
+xst st enb vbn vdd sg13_lv_pmos w=32u l=0.13u ng=32
+xsp sp enb tb vdd sg13_lv_pmos w=32u l=0.13u ng=32
 xt0 s0 p0 dump vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xt1 s1 p1 dump vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xt2 s2 p2 dump vdd sg13_lv_pmos w=4u l=0.13u ng=4
 xt3 s3 p3 dump vdd sg13_lv_pmos w=8u l=0.13u ng=8
 xt4 s4 p4 dump vdd sg13_lv_pmos w=16u l=0.13u ng=16
-xtf sf en dump vdd sg13_lv_pmos w=37u l=0.13u ng=37
+xtf sf en dump vdd sg13_lv_pmos w=26u l=0.13u ng=26
+xtt st en dump vdd sg13_lv_pmos w=32u l=0.13u ng=32
+xtp sp en dump vdd sg13_lv_pmos w=32u l=0.13u ng=32
 
 * dump diode
 * as the tail diode, so an unselected unit keeps its Vds
-xdd dump dump vss vss sg13_lv_nmos w=35u l=0.5u ng=7
+xdd dump dump vss vss sg13_lv_nmos w=70u l=1u ng=14
 
-* Vctrl path
-* about 20% of the tail current at Vctrl 0.6 V, set mostly by the rsil
-xv1 mv vctrl sv vss sg13_lv_nmos w=20u l=1u ng=4
-xv2 sv sen vss rsil w=1u l=60u
-xv3 sen en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-* The master runs near 50 mV of overdrive, so mv stays high enough for the
-* Vctrl device to stay saturated up to 0.9 V.
-xv4 mv mv vdd vdd sg13_lv_pmos w=160u l=0.5u ng=32
-xv5 vbn mv vdd vdd sg13_lv_pmos w=160u l=0.5u ng=32
+* Vctrl pair tail
+* 32 units mirrored 1:1. Long and wide for about 0.1 V of Vdsat, because
+* the pair leaves the tail only 0.12 V at ss_cold with Vctrl at 0.3 V.
+xtd tb tb vss vss sg13_lv_nmos w=430u l=1u ng=43
+xte tb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtl tn tb vss vss sg13_lv_nmos w=430u l=1u ng=43
+
+* Vctrl pair
+* Long devices, because short ones here have 0.2 V more threshold. 100 ohm
+* of rsil a side spreads the steering over about +/-0.2 V and drops only
+* 70 mV at full tail. The current at Vctrl = vmid is half the tail at every
+* corner, so the tuning range is set by the tail, not by the NMOS threshold.
+* vmid is 0.525 VDD, which moves the balance only 0.07 V either way from
+* 0.6 V over the supply range.
+xpc vdd vctrl sc vss sg13_lv_nmos w=320u l=1u ng=32
+xpr vbn vmid sr vss sg13_lv_nmos w=320u l=1u ng=32
+xrc sc tn vss rsil w=1u l=14u
+xrr sr tn vss rsil w=1u l=14u
 
 * enable
-* With en low every code switch opens and vbn is pulled down, while the
-* reference keeps its bias, so the units need no series switch and the
-* large reference gate needs no recharging at start-up.
+* With en low every switch opens and vbn is pulled down, while the reference
+* keeps its bias, so the large reference gate needs no recharging at start-up.
 xe2 vbn enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * tail diode
 * Seven of a dcell tail's eight fingers, so each tail carries 8/7 of the
-* DAC current and the replica tail 2/7.
-xd1 vbn vbn vss vss sg13_lv_nmos w=35u l=0.5u ng=7
+* vbn current and the replica tail 2/7. L = 1 um for flicker noise.
+xd1 vbn vbn vss vss sg13_lv_nmos w=70u l=1u ng=14
 xcd vbn vss cap_cmim w=20u l=20u
-
-* wire loads
-* vbn runs the length of the array
-cw1 vbn vss 60f
 .ends tail_dac

@@ -33,7 +33,7 @@ ren ens en 1k
 vct vcts 0 VCTRL
 rct vcts vctrl 1k
 
-xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 clk_i clk_q qro_top
+xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 cal_done clk_i clk_q qro_top
 
 * next stages
 xli li clk_i vdl 0 sg13g2_inv_4
@@ -96,7 +96,7 @@ def fixture(vctrl: float) -> str:
 
 def static_code(code: int) -> str:
     """Code pins held by sources, each through the impedance of a logic output."""
-    lines = ["* code"]
+    lines = ["* calibration done, so the DAC's reference filter is in", "vdn dns 0 {vdd}", "rdn dns cal_done 1k", "* code"]
     for bit, level in enumerate(bits(code)):
         lines.append(f"vk{bit} k{bit} 0 {'{vdd}' if level else '0'}")
         lines.append(f"rk{bit} k{bit} code{bit} 1k")
