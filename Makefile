@@ -4,11 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/qro.toml
 CORNER ?= typ
 
-.PHONY: setup build test logic typ bench signoff pending clean
+.PHONY: setup build layout rules test logic typ bench signoff pending clean crossings
+
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 # Install the packages that the project imports
 setup:
-	$(PYTHON) -m pip install --quiet numpy scipy pytest cocotb
+	$(PYTHON) -m pip install --quiet numpy scipy pytest cocotb klayout
 
 # Logic for the d_cosim decks
 build: build/cal_ctrl_cosim.vvp
@@ -16,6 +18,15 @@ build: build/cal_ctrl_cosim.vvp
 build/cal_ctrl_cosim.vvp: rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -s cal_ctrl_cosim -o $@ $^
+
+# Ring core and tail DAC layouts from the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/ring_core.py
+
+# Own measure of LU.b and the wide-line spacing rules on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/ring_core.gds
+	$(PYTHON) layout/rules.py build/layout/tail_dac.gds
 
 # Unit tests, logic benches and the extractor's must-fail cases
 test:
@@ -30,12 +41,25 @@ typ:
 	signoff sim $(CONFIG) calibration --corner typ
 
 # One bench at one corner, for example make bench BENCH=ring CORNER=ss_hot
-bench: build
+bench: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every check at every corner
-signoff: build
+signoff: build layout
 	signoff run $(CONFIG)
+
+# Each block's shortest bench at the specification's crossings, outside CI
+CROSS_CONFIG := signoff/crossings/qro_crossings.toml
+CROSS_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
+CROSS_BENCHES ?= cell dac replica buffer div4 ring startup tuning
+
+crossings:
+	status=0; \
+	for b in $(CROSS_BENCHES); do \
+		signoff sim $(CROSS_CONFIG) $$b --corner $(CROSS_CORNERS) --samples 0 -j 3 \
+			--out build/crossings/$$b || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

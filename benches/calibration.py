@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from qro import phase, ring, spice
@@ -10,12 +11,12 @@ from qro import phase, ring, spice
 START_CODE = 16
 START_STEP = 8
 
-# The logic runs its last two steps; the ring search supplies its start.
-LOGIC_STEP = 2
+# The logic runs its last step; the ring search supplies its start.
+LOGIC_STEP = 1
 
-# Whole run: two steps end 52 refclk edges (333 ns) after rst_n, then the
+# Whole run: one step ends 30 refclk edges (192 ns) after rst_n, then the
 # calibrated clock gives the frequency and I/Q figures.
-RUN_NS = 380
+RUN_NS = 225
 MEASURE_NS = 10
 
 LOGIC_DECK = """
@@ -121,8 +122,10 @@ def main() -> int:
         .replace("MEASURE_FROM", str(measure_from))
     )
     print(f"calibration: whole circuit with cal_ctrl from code {start}, step {LOGIC_STEP}", flush=True)
+    started = time.monotonic()
     values = spice.run("calibration", body)
     code_start, done_ns, code_final, f_ghz = spice.require(values, "code_start", "done_ns", "code_final", "f_ghz")
+    print(f"calibration: whole-circuit run took {(time.monotonic() - started) / 60:.1f} min", flush=True)
     if code_start != start:
         raise spice.SimulationError(f"the logic started at code {code_start:g}, not {start}")
     if done_ns > measure_from - 4:

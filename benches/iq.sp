@@ -1,5 +1,8 @@
 I/Q clocks at code 16 and Vctrl 0.6 V for the zero-crossing phase extractor
 
+* top level, above the listed blocks
+.include $ROOT/circuits/qro_top.sp
+
 * supplies
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}

@@ -1,5 +1,8 @@
 phase-noise estimates at 1 MHz from .noise of the delay cell and of the bias chain
 
+* top level, above the listed blocks
+.include $ROOT/circuits/qro_top.sp
+
 * supplies
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}

@@ -1,5 +1,8 @@
 ring frequency at codes 15, 16, 0 and 31, Vctrl 0.6 V, with every tap load
 
+* top level, above the listed blocks
+.include $ROOT/circuits/qro_top.sp
+
 * supplies
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}

@@ -1,8 +1,12 @@
-start-up from all nodes at 0 and analog power, code 16 at Vctrl 0.6 V
+start-up from all nodes at 0 at codes 16, 0 and 31, and from vbp at VDD, with analog power at code 16
+
+* top level, above the listed blocks
+.include $ROOT/circuits/qro_top.sp
 
 * supplies
-* The supply ramps from 0 and every node starts at 0 (uic, no .ic). Loads
-* and the bias generator have their own supply, outside the power figure.
+* The supply ramps from 0 and every node starts at 0 (uic), but vbp in the
+* last case, which starts at VDD. Loads and the bias generator have their
+* own supply, outside the power figure.
 vdd vdd 0 pwl(0 0 1n {vdd})
 vdl vdl 0 pwl(0 0 1n {vdd})
 
@@ -15,12 +19,14 @@ xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
 ven ens 0 pwl(0 0 50n 0 50.05n {vdd})
 ren ens en 1k
 
-* code 16, Vctrl 0.6 V, each through a source impedance
-vk0 k0 0 0
-vk1 k1 0 0
-vk2 k2 0 0
-vk3 k3 0 0
-vk4 k4 0 pwl(0 0 1n {vdd})
+* code 16, or 0 with msb = 0, or 31 with lsbs = 1; Vctrl 0.6 V; each
+* through a source impedance
+.param msb = 1 lsbs = 0 vbp_high = 0
+vk0 k0 0 pwl(0 0 1n {lsbs * vdd})
+vk1 k1 0 pwl(0 0 1n {lsbs * vdd})
+vk2 k2 0 pwl(0 0 1n {lsbs * vdd})
+vk3 k3 0 pwl(0 0 1n {lsbs * vdd})
+vk4 k4 0 pwl(0 0 1n {msb * vdd})
 rk0 k0 code0 1k
 rk1 k1 code1 1k
 rk2 k2 code2 1k
@@ -34,6 +40,7 @@ rct vcts vctrl 1k
 vdn dns 0 0
 rdn dns cal_done 1k
 
+.ic v(xdut.vbp)={vbp_high * vdd}
 xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 cal_done clk_i clk_q qro_top
 
 * next stages
@@ -71,6 +78,50 @@ let div_ghz = 1 / (td2 - td1) / 1e9
 meas tran idd avg i(vdd) from=70n to=80n
 let power_mw = -idd * vsupply * 1e3
 print t_start_ns v_final f_ghz div_ghz power_mw
+
+* code 0
+alterparam msb = 0
+reset
+tran 4p 80n uic
+meas tran vsupply avg v(vdd) from=70n to=80n
+let vh = vsupply / 2
+let vd = v(xdut.r4p) - v(xdut.r4n)
+meas tran t_en when v(en)=$&vh rise=1
+meas tran v_final max vd from=75n to=80n
+let v80 = 0.8 * v_final
+meas tran t_up when vd=$&v80 rise=1 from=$&t_en
+let t_start_code0_ns = (t_up - t_en) * 1e9
+print t_start_code0_ns
+
+* code 31
+alterparam msb = 1
+alterparam lsbs = 1
+reset
+tran 4p 80n uic
+meas tran vsupply avg v(vdd) from=70n to=80n
+let vh = vsupply / 2
+let vd = v(xdut.r4p) - v(xdut.r4n)
+meas tran t_en when v(en)=$&vh rise=1
+meas tran v_final max vd from=75n to=80n
+let v80 = 0.8 * v_final
+meas tran t_up when vd=$&v80 rise=1 from=$&t_en
+let t_start_code31_ns = (t_up - t_en) * 1e9
+print t_start_code31_ns
+
+* code 16 with vbp starting at VDD
+alterparam lsbs = 0
+alterparam vbp_high = 1
+reset
+tran 4p 80n uic
+meas tran vsupply avg v(vdd) from=70n to=80n
+let vh = vsupply / 2
+let vd = v(xdut.r4p) - v(xdut.r4n)
+meas tran t_en when v(en)=$&vh rise=1
+meas tran v_final max vd from=75n to=80n
+let v80 = 0.8 * v_final
+meas tran t_up when vd=$&v80 rise=1 from=$&t_en
+let t_start_vbp_high_ns = (t_up - t_en) * 1e9
+print t_start_vbp_high_ns
 .endc
 
 .end

@@ -1,5 +1,8 @@
 ring frequency after code steps of 8 and of 1, against the logic's settle time
 
+* top level, above the listed blocks
+.include $ROOT/circuits/qro_top.sp
+
 * supplies
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
@@ -66,9 +69,11 @@ let f1_early = 10 / (b2 - a2)
 let f1_final = 10 / (d2 - c2)
 let settle_8_pct = 100 * abs(f8_early - f8_final) / f8_final
 let settle_1_pct = 100 * abs(f1_early - f1_final) / f1_final
+let f_code16_early_ghz = f8_early / 1e9
 let f_code16_ghz = f8_final / 1e9
+let f_code17_early_ghz = f1_early / 1e9
 let f_code17_ghz = f1_final / 1e9
-print settle_8_pct settle_1_pct f_code16_ghz f_code17_ghz
+print settle_8_pct settle_1_pct f_code16_early_ghz f_code16_ghz f_code17_early_ghz f_code17_ghz
 .endc
 
 .end

@@ -11,17 +11,23 @@ START_STEP = 8
 def main() -> int:
     # Trim the band at Vctrl 0.6 V
     print(f"tuning: search from code {START_CODE}, step {START_STEP}", flush=True)
-    code, _, _, frequencies = ring.trim_search(START_CODE, START_STEP)
+    code, _, _, _ = ring.trim_search(START_CODE, START_STEP)
 
     # Sweep Vctrl at the calibrated code
-    centre = frequencies.get(code) or ring.frequency(code, 0.6)
-    low = ring.frequency(code, 0.3)
-    high = ring.frequency(code, 0.9)
+    points = {vctrl: ring.point(code, vctrl) for vctrl in (0.3, 0.6, 0.9)}
+    centre = points[0.6].f_hz
+    low = points[0.3].f_hz
+    high = points[0.9].f_hz
 
     spice.emit("code", code, ".0f")
     spice.emit("f_center_ghz", centre / 1e9)
     spice.emit("down_pct", 100 * (centre - low) / centre)
     spice.emit("up_pct", 100 * (high - centre) / centre)
+
+    # Replica loop over the tuning range
+    spice.emit("vbp_low_v", min(item.vbp_v for item in points.values()))
+    spice.emit("vbp_high_v", max(item.vbp_v for item in points.values()))
+    spice.emit("replica_error_mv", max(abs(item.rep_error_mv) for item in points.values()))
     return 0
 
 

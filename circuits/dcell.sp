@@ -16,9 +16,9 @@ xm3 tail vbn vss vss sg13_lv_nmos w=80u l=1u ng=16
 * symmetric loads
 * The diode half stays below |Vtp| at the working swing and clamps only
 * large excursions, so the triode half sets gL. Its width keeps vbp
-* above 0.05 V at ss_hot at code 31.
+* between 0.05 V and 0.5 V at the calibrated code at every corner.
 xm4 outn outn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
-xm5 outn vbp vdd vdd sg13_lv_pmos w=23u l=0.13u ng=4
+xm5 outn vbp vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xm6 outp outp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
-xm7 outp vbp vdd vdd sg13_lv_pmos w=23u l=0.13u ng=4
+xm7 outp vbp vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 .ends dcell

@@ -20,10 +20,15 @@ xref iref iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 * ss). The bypass shorts it while fast is high (en low or calibration not
 * done), because through the filter alone the unit gates take microseconds
 * to follow the diode after power-up and after each code change's kick.
+* The cap_cmim goes to vss, not vdd, so that at power-up it holds the unit
+* gates low, where the diode pulls them up with milliamps. Tied to vdd it
+* dragged them up with the supply, and the 50 uA of iref needed 300 ns to
+* bring them down. The price is that vdd ripple above the pole reaches the
+* units' Vgs in full.
 xfr iref vdd ug vss sg13_lv_nmos w=0.15u l=10u ng=1
 xfb iref fast ug vss sg13_lv_nmos w=2u l=0.13u ng=1
-xfc1 ug vdd cap_cmim w=75u l=75u
-xfc2 ug vdd cap_cmim w=75u l=75u
+xfc1 ug vss cap_cmim w=75u l=75u
+xfc2 ug vss cap_cmim w=75u l=75u
 
 * unit sources
 * 2.3 um fingers at L = 1 um, about 0.9% sigma a unit

@@ -153,3 +153,69 @@ frequency by only 3% to 4% either way. Both come from the Vctrl device, whose
 share of the tail current at 0.6 V falls from 21% at typ to 7% at the slow
 corners, so the slow corners lose both range and tuning gain. A V-to-I whose
 current at 0.6 V does not follow the NMOS threshold is needed, and is listed.
+
+Vctrl current steered by a pair
+-------------------------------
+
+The Vctrl device is now an NMOS pair that steers a tail of 32 units between
+vdd (the Vctrl side) and vbn (the vmid side), with 32 more units sourced into
+vbn. The tail comes from the iref reference, so the tuning range is set by a
+current that does not follow the NMOS threshold. The current at Vctrl 0.6 V
+moves by under 3% of the total over the corners (``dac`` bench at code 16,
+scratch, six corners and crossings).
+
+Short pair devices starved the Vctrl tail
+-----------------------------------------
+
+The first pair was 40 um at L = 0.13 um. Its Vgs at 240 uA is 0.58 V at
+ss_cold against 0.37 V at L = 1 um, so the tail node fell to 0.04 V and the
+pair steered less than a third of its tail (scratch DC sweep, ss_cold). The
+pair is now 320 um at L = 1 um.
+
+Degeneration drop starved the Vctrl tail
+----------------------------------------
+
+With 140 ohm of rsil a side, the full tail through the vmid side dropped
+0.1 V at ss_hot, where rsil is 1.4 times its typical value. The tail left
+saturation at Vctrl 0.3 V and tuning down fell to 8.4% of the current at
+ss_hot (scratch DC sweep, and the design review of the changed plan). The
+resistors are now 100 ohm, and the tail node stays at or above 0.12 V.
+
+Pair reference at half the supply
+---------------------------------
+
+With vmid at 0.5 VDD the pair balanced at 0.54 V at the slow corners and
+0.66 V at ff_cold, so at Vctrl 0.6 V one side was already mostly steered.
+Tuning up fell to 8.9% of the current at ss_cold (scratch DC sweep). At
+0.55 VDD the fast corners lost the down side and the DAC step at code 0 rose
+to 2.9% at ff_cold (design review of the changed plan). vmid is now 0.525 VDD,
+which leaves at least 13% of the current each way and a code-0 step of 2.54%
+at every corner and crossing (scratch DC sweep).
+
+PMOS pseudo-resistor off at the slow corners
+--------------------------------------------
+
+The reference filter was first a PMOS with its gate at vss. The reference
+gate sits at 0.34 V at ss, so that PMOS was off (24 pS at ss_cold) and the
+unit gates floated 0.1 V away from the diode on gate leakage (scratch op,
+ss_cold). The pseudo-resistor is now an NMOS with its gate at vdd, 0.3 to
+0.6 Mohm over the corners.
+
+Reference filter slow after power-up
+------------------------------------
+
+The filtered unit gates take 2 to 3 us to follow the diode once the bypass
+opens, and en may rise only 50 ns after the supply. Opened at en, the tail
+current was still 22% to 37% off at the end of a search (design review of
+the changed plan, scratch transients). The bypass now stays closed until
+cal_done rises, so the search and the start-up see a fast reference, and the
+filter only acts once the band is set.
+
+Replica margin with wider loads
+-------------------------------
+
+Widening the loads to 23 um put more gate on vbp, and the replica loop's
+margin fell to 50 degrees at ff_cold (``replica`` bench, scratch). The
+follower now sinks 300 uA, which moves the vbp pole up, and the margin is
+59 degrees at ff_cold and 76 to 87 degrees elsewhere (``replica`` bench,
+scratch, four corners).

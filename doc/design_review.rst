@@ -136,3 +136,171 @@ README's results table.
        until cal_done rises.
      - The README's port table. Every calibration bench holds Vctrl at
        0.6 V.
+
+Review of the whole circuit at typical
+--------------------------------------
+
+The first transistor-level landing was read and run at single corners, and
+ten faults were found. Each row names its fix and the bench that covers it.
+"Extracted" means that ``signoff/qro.toml`` simulates the ring core and the
+tail DAC from their drawn layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The band sat too fast and topped out at ss_hot: code 31 gave
+       2.48 GHz there, so the search ended at its last code.
+     - high
+     - The Vctrl current is steered by a pair from a tail that the iref
+       reference sets, so its share no longer follows the NMOS threshold.
+       Units of 23 uA, a fixed block of 26 units and 20 um loads put code 0
+       at least 8% below and code 31 at least 16% above 2.5 GHz on the
+       schematic at every corner, before the layout's capacitance.
+     - ``ring`` bench at every corner, extracted core: own rows
+       ``band_top`` and ``band_bottom`` (at least 5%). The crossings are in
+       ``doc/crossings.rst``.
+   * - F2
+     - 20 fF more on each tap moved ss_hot 6.1% below target at code 31.
+     - high
+     - As F1, with the band sized before extraction and the cells drawn in
+       the order 1, 4, 2, 3.
+     - Every frequency row on the extracted core.
+   * - F3
+     - At ss_hot and code 31 vbp fell to 0.017 V and the replica loop lost
+       the swing; the vbp rows were judged at code 16 alone.
+     - high
+     - The calibrated code at ss_hot is now near the middle of the band.
+       The loop is judged at each corner's calibrated code over Vctrl 0.3 V
+       to 0.9 V.
+     - ``tuning`` bench at every corner: own rows ``replica_control``,
+       ``vbp_tuning_low`` and ``vbp_tuning_high``. The code-31 row at Vctrl
+       at VDD stays in ``signoff/pending`` while it misses.
+   * - F4
+     - The Vctrl device carried 9% of the tail current at ss_hot, so tuning
+       reached only 5% to 6%.
+     - high
+     - A degenerated NMOS pair against vmid (0.525 VDD) steers a tail of 32
+       units, so the range is set by the iref reference.
+     - ``tuning`` bench at every corner (rows ``tune_down`` and
+       ``tune_up``, extracted core), ``dac`` bench (own row
+       ``vctrl_monotonic``), and the crossings.
+   * - F5
+     - At ss_hot the ring was still 1% to 3% off 18 to 30 ns after enable,
+       and the benches read it there.
+     - medium
+     - Every frequency bench reads from 24 ns. The code-step transient
+       shows the error when the logic's next window opens.
+     - ``replica_step`` bench at every corner: own rows ``settle_step_8``
+       and ``settle_step_1`` (at most one count, 1.6%).
+   * - F6
+     - Bias-chain noise gave about -79 dBc/Hz at 1 MHz, while the cell
+       formula alone passed.
+     - high
+     - An NMOS pseudo-resistor and about 17 pF of cap_cmim filter the DAC
+       reference (pole near 15 kHz), bypassed until cal_done. Tails, vbn
+       diode and replica tail at L = 1 um.
+     - ``noise`` bench at every corner: own rows ``pn_bias_estimate``
+       (at most -92 dBc/Hz) and ``pn_total_estimate`` (at most -85 dBc/Hz),
+       estimates from .noise.
+   * - F7
+     - The taps swing about half of the replica's target, which costs about
+       5 dB in the cell formula.
+     - medium
+     - Not fixed. The swing target stays at 0.33 VDD, and every estimate
+       uses the measured tap swing.
+     - ``ring`` bench prints ``tap_peak_code16_v``; the ``noise`` bench
+       uses the measured peak. Listed in ``signoff/pending``.
+   * - F8
+     - The DAC over mismatch failed at the slow corners.
+     - medium
+     - Tails and the vbn diode at L = 1 um with 8:7 kept, and the DAC step
+       at code 0 budgeted to 2.5%.
+     - ``dac`` bench, own rows ``dac_monotonic_slow_mismatch`` and
+       ``dac_step_slow_mismatch`` (30 samples at ss_hot and ss_cold).
+   * - F9
+     - I/Q error over mismatch reached 5.44 degrees.
+     - high
+     - The split between ring and buffers was measured, and the larger share
+       mended (design notes).
+     - ``iq`` bench, 20 samples (row ``iq_error_mismatch``).
+   * - F10
+     - A listed qro_top would hide the drawn core.
+     - medium
+     - ``signoff/qro.toml`` lists the blocks below qro_top only. The decks
+       include ``circuits/qro_top.sp``, and the command benches read it
+       beside the extracted core.
+     - Every run of ``signoff/qro.toml`` on the extracted core.
+
+Review of the changed core
+--------------------------
+
+The changes to the band, the loads, the V-to-I and the reference filter were
+read by a reviewer who had no part in them, with the specification and the
+changed plan only, and checked with small ngspice decks of the plan's device
+sizes. Six faults were found, and the sizes in the circuits carry the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the filter's bypass opened at en, the unit gates took 2 to 3 us
+       to settle, so the search ran on a current 22% to 37% off its final
+       value.
+     - high
+     - The bypass stays closed until cal_done (a nand2 of en and cal_done in
+       qro_top), so the filter acts only after the search.
+     - ``startup`` and ``calibration`` benches hold cal_done low until the
+       logic raises it; ``replica_step`` runs with the bypass closed.
+   * - C2
+     - At ss_hot and Vctrl 0.3 V the 140 ohm degeneration left the pair's
+       tail 0.097 V, so tuning down fell to 8.4%, and below 8% after
+       extraction.
+     - high
+     - 100 ohm a side and a 320 um pair. The tail node stays at or above
+       0.12 V at every corner and crossing.
+     - ``tuning`` bench at every corner, and the ``dac`` bench's
+       ``vctrl_down_pct``.
+   * - C3
+     - vmid at 0.55 VDD left the pair mostly steered at Vctrl 0.6 V at
+       ff_cold, and the DAC step at code 0 rose to 2.9%.
+     - medium
+     - vmid at 0.525 VDD and a fixed block of 26 units. The step at code 0
+       is at most 2.54% at every corner and crossing. A reference near 0.6 V
+       that does not follow the supply was not found in the kit's devices
+       (rsil alone moves 40% over the corners).
+     - ``dac`` bench at every corner (row ``dac_step``) and the crossings.
+   * - C4
+     - The pseudo-resistor's own noise on the unit gates gave -84.7 dBc/Hz
+       from the bias chain at ff_cold.
+     - medium
+     - About 17 pF of cap_cmim on the unit gates.
+     - ``noise`` bench at every corner.
+   * - C5
+     - With tuning, vbp left 0.05 V to 0.5 V at the calibrated code at
+       ss_hot and ff_cold.
+     - medium
+     - Loads back at 20 um. vbp is judged at the calibrated code over the
+       Vctrl range.
+     - ``tuning`` bench: own rows ``vbp_tuning_low`` and
+       ``vbp_tuning_high``.
+   * - C6
+     - The cell's gain at balance near the calibrated current at ss_hot was
+       1.60 by hand, below the plan's 1.8.
+     - medium
+     - Loads back at 20 um for gain. The start-up rows at codes 0, 16 and
+       31 show that the ring starts at every corner.
+     - ``cell`` bench (own rows ``cell_gain`` and ``cell_gain_max``) and
+       the ``startup`` bench.

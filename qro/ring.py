@@ -5,6 +5,7 @@ from __future__ import annotations
 import os
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 from qro import search, spice
 
@@ -12,6 +13,12 @@ KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TARGET_HZ = 2.5e9
 CODE_BITS = 5
+
+# Schematic blocks above and beside the drawn core. The command benches name
+# ring_core as their cell, so that signoff's netlist carries its extracted
+# layout, and read these files as they stand.
+SCHEMATIC_BLOCKS = ("qro_top", "replica_bias", "div4", "div4_dummy", "cml2cmos")
+ROOT = Path(__file__).resolve().parent.parent
 
 # Stimulus shared by every whole-circuit deck: bias generator, enable, loads.
 # The code and Vctrl sources are added by the caller.
@@ -47,14 +54,18 @@ cld div_clk 0 5f
 
 FREQUENCY_CONTROL = """
 .control
-save v(vdd) v(clk_i)
-tran 4p 28n
+save v(vdd) v(clk_i) v(xdut.vbp) v(xdut.xrep.xloop.rep) v(xdut.xrep.xloop.vref)
+tran 4p 34n
 meas tran vsup avg v(vdd) from=1n to=2n
 let vh = 0.5 * vsup
-meas tran t_first when v(clk_i)=$&vh rise=1 from=20n
-meas tran t_last when v(clk_i)=$&vh rise=16 from=20n
+meas tran t_first when v(clk_i)=$&vh rise=1 from=24n
+meas tran t_last when v(clk_i)=$&vh rise=16 from=24n
 let f_ghz = 15 / (t_last - t_first) / 1e9
-print f_ghz
+meas tran vbp_v avg v(xdut.vbp) from=24n to=34n
+let rep_error = v(xdut.xrep.xloop.rep) - v(xdut.xrep.xloop.vref)
+meas tran rep_error_v avg rep_error from=24n to=34n
+let rep_error_mv = 1e3 * rep_error_v
+print f_ghz vbp_v rep_error_mv
 .endc
 """
 
@@ -87,11 +98,28 @@ def bits(code: int) -> list[int]:
     return [(code >> bit) & 1 for bit in range(CODE_BITS)]
 
 
+def schematic_blocks() -> str:
+    """Include lines for the blocks that signoff's netlist of the core lacks."""
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", "")).read_text(errors="replace").lower()
+    lines = []
+    for name in SCHEMATIC_BLOCKS:
+        if re.search(rf"^\s*\.subckt\s+{name}\b", netlist, re.MULTILINE):
+            continue
+        path = ROOT / "circuits" / f"{name}.sp"
+        if not path.is_file():
+            raise spice.SetupError(f"schematic {path} not found")
+        lines.append(f'.include "{path}"')
+    return "\n".join(lines) + "\n"
+
+
 def fixture(vctrl: float) -> str:
     if not 0.0 <= vctrl <= 1.5:
         raise ValueError(f"Vctrl {vctrl} V is outside the port's range")
-    cells = kit_cells("sg13g2_inv_4", "sg13g2_inv_2", "sg13g2_tiehi", "sg13g2_tielo")
-    return cells + FIXTURE.replace("VCTRL", f"{vctrl:.4g}")
+    cells = kit_cells(
+        "sg13g2_inv_4", "sg13g2_inv_2", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nand2_2",
+        "sg13g2_nor2_1", "sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo",
+    )
+    return cells + schematic_blocks() + FIXTURE.replace("VCTRL", f"{vctrl:.4g}")
 
 
 def static_code(code: int) -> str:
@@ -107,12 +135,24 @@ def frequency_deck(code: int, vctrl: float) -> str:
     return fixture(vctrl) + "\n" + static_code(code) + FREQUENCY_CONTROL
 
 
-def frequency(code: int, vctrl: float = 0.6) -> float:
-    """Ring frequency in Hz at one code and Vctrl, over 15 periods of clk_i after 20 ns."""
+class RingPoint(NamedTuple):
+    f_hz: float
+    vbp_v: float
+    rep_error_mv: float
+
+
+def point(code: int, vctrl: float = 0.6) -> RingPoint:
+    """Ring frequency, vbp and replica error at one code and Vctrl, over 15 periods of clk_i after 24 ns."""
     name = f"ring_c{code}_v{round(vctrl * 1000)}"
-    (f_ghz,) = spice.require(spice.run(name, frequency_deck(code, vctrl)), "f_ghz")
-    print(f"ring: code {code}, Vctrl {vctrl:.2f} V: {f_ghz:.4f} GHz", flush=True)
-    return f_ghz * 1e9
+    values = spice.run(name, frequency_deck(code, vctrl))
+    f_ghz, vbp_v, rep_error_mv = spice.require(values, "f_ghz", "vbp_v", "rep_error_mv")
+    print(f"ring: code {code}, Vctrl {vctrl:.2f} V: {f_ghz:.4f} GHz, vbp {vbp_v:.3f} V, replica error {rep_error_mv:.1f} mV", flush=True)
+    return RingPoint(f_ghz * 1e9, vbp_v, rep_error_mv)
+
+
+def frequency(code: int, vctrl: float = 0.6) -> float:
+    """Ring frequency in Hz at one code and Vctrl."""
+    return point(code, vctrl).f_hz
 
 
 def trim_search(start_code: int, start_step: int, stop_step: int = 0, vctrl: float = 0.6):
