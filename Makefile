@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/qro.toml
 CORNER ?= typ
 
-.PHONY: setup build layout rules test logic typ bench signoff pending clean crossings
+.PHONY: setup build layout extract plot rules test logic typ bench signoff pending clean crossings
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -23,6 +23,19 @@ build/cal_ctrl_cosim.vvp: rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 layout:
 	$(PYTHON_EXE) layout/ring_core.py
 
+# Magic's netlists of the drawn blocks, with each multi-finger transistor folded
+# back into one device for the benches (build/extracted/CELL.merged.spice)
+DRAWN := ring_core tail_dac dcell
+extract: layout
+	signoff extract signoff/extract/drawn.toml $(DRAWN)
+	for c in $(DRAWN); do \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$$c.merged.spice || exit 1; \
+	done
+
+# The core's layout picture in doc/, drawn from build/layout/ring_core.gds
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # Own measure of LU.b and the wide-line spacing rules on the drawn core
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/ring_core.gds
@@ -37,15 +50,15 @@ logic:
 	$(PYTHON) -m benches.logic
 
 # Main job at the typical corner: calibration on transistors with the logic
-typ:
+typ: build extract
 	signoff sim $(CONFIG) calibration --corner typ
 
 # One bench at one corner, for example make bench BENCH=ring CORNER=ss_hot
-bench: build layout
+bench: build extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every check at every corner
-signoff: build layout
+signoff: build extract
 	signoff run $(CONFIG)
 
 # Each block's shortest bench at the specification's crossings, outside CI
@@ -53,7 +66,7 @@ CROSS_CONFIG := signoff/crossings/qro_crossings.toml
 CROSS_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs
 CROSS_BENCHES ?= cell dac replica buffer div4 ring startup tuning
 
-crossings:
+crossings: build extract
 	status=0; \
 	for b in $(CROSS_BENCHES); do \
 		signoff sim $(CROSS_CONFIG) $$b --corner $(CROSS_CORNERS) --samples 0 -j 3 \

@@ -23,10 +23,10 @@ xdac vbn iref vctrl vmid en enb 0 d0 d1 d2 d3 d4 vdd 0 tail_dac
 * The delay cell's tail device, four times, with its drain at the pair's
 * common source level in the ring (about 0.33 VDD). vmid comes from a source
 * at the replica divider's ratio, so that the bench holds the DAC alone.
-xt1 vcell vbn 0 0 sg13_lv_nmos w=80u l=1u ng=16
-xt2 vcell vbn 0 0 sg13_lv_nmos w=80u l=1u ng=16
-xt3 vcell vbn 0 0 sg13_lv_nmos w=80u l=1u ng=16
-xt4 vcell vbn 0 0 sg13_lv_nmos w=80u l=1u ng=16
+xt1 vcell vbn 0 0 sg13_lv_nmos w=112u l=1u ng=16
+xt2 vcell vbn 0 0 sg13_lv_nmos w=112u l=1u ng=16
+xt3 vcell vbn 0 0 sg13_lv_nmos w=112u l=1u ng=16
+xt4 vcell vbn 0 0 sg13_lv_nmos w=112u l=1u ng=16
 
 .control
 let current = vector(32)

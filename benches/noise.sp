@@ -58,7 +58,7 @@ xbrep bvbp bvbn bvmid bib ben benb vdd 0 replica_bias
 xbb1 ba1 bb1 ba1 bb1 bvbn bvbp vdd 0 dcell
 xbb2 ba2 bb2 ba2 bb2 bvbn bvbp vdd 0 dcell
 xbb3 ba3 bb3 ba3 bb3 bvbn bvbp vdd 0 dcell
-xbt tdrain bvbn 0 0 sg13_lv_nmos w=80u l=1u ng=16
+xbt tdrain bvbn 0 0 sg13_lv_nmos w=112u l=1u ng=16
 rbt tdrain tsense 100
 vbt tsense 0 dc 0.5 ac 1
 

@@ -7,8 +7,11 @@ start-up from all nodes at 0 at codes 16, 0 and 31, and from vbp at VDD, with an
 * The supply ramps from 0 and every node starts at 0 (uic), but vbp in the
 * last case, which starts at VDD. Loads and the bias generator have their
 * own supply, outside the power figure.
-vdd vdd 0 pwl(0 0 1n {vdd})
-vdl vdl 0 pwl(0 0 1n {vdd})
+* With ramp = 0 the supplies stand at VDD from the start, for the settled
+* power case at the end.
+.param ramp = 1
+vdd vdd 0 pwl(0 {(1 - ramp) * vdd} 1n {vdd})
+vdl vdl 0 pwl(0 {(1 - ramp) * vdd} 1n {vdd})
 
 * bias generator, 50 uA sunk from iref by an NMOS mirror
 ibias vdl nref 50u
@@ -74,10 +77,11 @@ meas tran td1 when v(div_clk)=$&vh rise=1 from=74n
 meas tran td2 when v(div_clk)=$&vh rise=2 from=74n
 let div_ghz = 1 / (td2 - td1) / 1e9
 
-* analog power over the last 10 ns
+* analog power over the last 10 ns, while the reference still recharges
+* the DAC's filter capacitors from power-up (about 60 ns to settle)
 meas tran idd avg i(vdd) from=70n to=80n
-let power_mw = -idd * vsupply * 1e3
-print t_start_ns v_final f_ghz div_ghz power_mw
+let power_startup_mw = -idd * vsupply * 1e3
+print t_start_ns v_final f_ghz div_ghz power_startup_mw
 
 * code 0
 alterparam msb = 0
@@ -122,6 +126,17 @@ let v80 = 0.8 * v_final
 meas tran t_up when vd=$&v80 rise=1 from=$&t_en
 let t_start_vbp_high_ns = (t_up - t_en) * 1e9
 print t_start_vbp_high_ns
+
+* analog power at code 16 in operation: the supply and the reference
+* settled before en (operating point), en at 50 ns, the same window
+alterparam vbp_high = 0
+alterparam ramp = 0
+reset
+tran 4p 80n
+meas tran vsupply avg v(vdd) from=70n to=80n
+meas tran idd avg i(vdd) from=70n to=80n
+let power_mw = -idd * vsupply * 1e3
+print power_mw
 .endc
 
 .end

@@ -8,9 +8,9 @@
 * Quarter of a dcell side with the pair device fully on, so rep sits at
 * VDD - Vsw when the loop has settled.
 xr1 rep vdd rtail vss sg13_lv_nmos w=32u l=0.13u ng=8
-xr2 rtail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4
-xr3 rep rep vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xr4 rep vbp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+xr2 rtail vbn vss vss sg13_lv_nmos w=28u l=1u ng=4
+xr3 rep rep vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xr4 rep vbp vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1
 * off-side pair device for equal tail loading
 xr5 vdd vss rtail vss sg13_lv_nmos w=32u l=0.13u ng=8
 

@@ -219,3 +219,125 @@ margin fell to 50 degrees at ff_cold (``replica`` bench, scratch). The
 follower now sinks 300 uA, which moves the vbp pole up, and the margin is
 59 degrees at ff_cold and 76 to 87 degrees elsewhere (``replica`` bench,
 scratch, four corners).
+
+Reference filter caps pulled the units at power-up
+--------------------------------------------------
+
+The filter capacitors on the unit gates first went to vdd. At power-up they
+dragged the gates up with the supply, and the 50 uA of iref took 300 ns to
+bring them back down (startup bench, scratch). They now go to vss, where the
+gates start low and the reference diode pulls them up at once; the price is
+that vdd ripple above the filter's pole reaches the units' Vgs in full.
+
+Narrow filter bypass
+--------------------
+
+With a 2 um bypass across the pseudo-resistor the unit gates took about
+30 ns to settle after en, and the ring ran at 3.76 GHz and 26 mW at typ at
+the end of the startup bench's window. The bypass is now 20 um (about
+150 ohm), and the gates settle within 5 ns.
+
+Extracted netlist too slow for CI
+---------------------------------
+
+Magic's netlist of the ring core holds one transistor a finger, 1,100 in
+all, and the ring bench took about 15 minutes a corner on it against 2 on
+the schematic (``signoff sim`` of ``ring``, four corners). A first fold of
+the fingers into one device of ng fingers ran in 2 minutes but gave
+2.77 GHz at code 16 at typ where Magic's netlist gave 2.10 GHz: the kit
+divides the gate fringe capacitance by ng, and a 32-finger pair lost a third
+of its gate charge (a scratch transient of one 128 um pair, 61 fF against
+91 fF). ``layout/merge_fingers.py`` now folds each group of equal fingers
+into one finger with m set to their count, which the kit multiplies in
+current and charge and scales in mismatch by the area m w l. The ring bench
+gives the same figures on both netlists to five digits at typ and ss_hot.
+
+Band low on the drawn core
+--------------------------
+
+On the extracted core the ring ran 27% slower than on the schematic at
+every code and corner: code 31 gave 2.445 GHz at typ, 2.149 GHz at ss_hot,
+2.492 GHz at ff_cold and 2.435 GHz at ss_cold, so band_top missed by up to
+19 points and the search could not reach 2.5 GHz at ss_hot (``ring`` bench,
+``signoff sim``, Magic's netlist). The cause is the gate fringe of the pair's
+32 fingers, which the schematic's ng=32 devices carry only a thirty-second
+of, and about 65 fF of wiring on each tap, a third of it in the pair's own
+source and drain strips. The band ratio, code 31 over code 0, held at 1.32
+to 1.50, against 1.28 needed for 5% at both ends over the corners' spread,
+so the band needed a higher current rather than a wider range. Attempt 1:
+the tails and the loads grow by 1.5 (tail 120 um, loads 30 um and 6 um, the
+replica's quarter with them), with the DAC unchanged.
+
+Attempt 1 gave a band 36% faster at ss_hot (code 31 at 2.93 GHz) and put
+code 0 at ss_cold 2.5% below 2.5 GHz, so the band overshot (``ring`` bench,
+``signoff sim``, extracted, four corners). Attempt 2: the tails at 112 um in
+7 um fingers with the vbn diode at 70 um (1.6 times) moved ss_cold's code 0
+only to 2.43 GHz. Attempt 3: the vbn diode at 80 um (1.4 times). Code 31 at
+ss_hot is 2.745 GHz (9.8% above) and code 0 at ss_cold 2.226 GHz (10.9%
+below); typ spans 2.12 to 3.01 GHz and ff_cold 2.07 to 3.08 GHz (``ring``
+bench, ``signoff sim``, extracted). The cell gain at code 16 falls to 1.64
+at ss_hot and 1.75 at typ (``cell`` bench, attempt 2's currents), below the
+own row's 1.8 and above the four-stage ring's 1.41.
+
+Start-up power read before the reference settled
+------------------------------------------------
+
+With every node at 0 at power-up, the reference diode charges the 17 pF of
+filter capacitance on its own, with a time constant of about 76 ns, and the
+DAC units carry too much until it has. The startup bench read 28 mW at typ
+20 to 30 ns after en (en 50 ns after the supply), while the same code drew
+19.2 mW once the reference had settled (``startup`` bench, ``signoff sim``,
+typ, extracted). The bench now prints both: ``power_startup_mw`` from the
+power-up case, and ``power_mw`` from a run whose supply and reference are
+settled before en, which the power row reads. en must rise at least 300 ns
+after the supply, when the reference is within 1%.
+
+I/Q error over mismatch set by the buffers
+------------------------------------------
+
+Over the iq bench's 20 mismatch samples at typ on the extracted core, the
+signed I/Q error spread with a sigma of 2.55 degrees (worst 6.68 degrees)
+with mismatch in the buffers and none in the ring core, and 1.13 degrees
+(worst 2.71 degrees) with mismatch in the ring core and none in the
+buffers' own devices (``signoff sim`` of ``iq`` with ``--samples 20``, the
+other part's devices given mm_ok=0 in a scratch copy). Within the buffers,
+the first stage alone gave 1.59 degrees and the second alone 1.47 degrees,
+with the kit's gates in both runs. So the buffers carry the larger share,
+split about evenly between their two inverter stages. Not fixed: four times
+the area in the first stage would cut its share by half, but it loads the
+I and Q taps by some 100 fF more each, which the divider and dummy inputs on
+the other taps would have to match and the band would have to be recentred
+for; and the ring's own share alone reaches 2.71 degrees in 20 samples.
+iq_error_mismatch stays in ``signoff/pending``.
+
+Bias-chain noise
+----------------
+
+The bias chain's phase-noise estimate at 1 MHz (``noise`` bench: the
+relative current noise of the tails from .noise, taken to phase noise by
+frequency modulation with the ring's measured current exponent) misses the
+own row's -92 dBc/Hz. Attempt 1, the reference unfiltered: about
+-82 dBc/Hz. Attempt 2, the unit gates' own capacitance behind the
+pseudo-resistor: -83 to -87 dBc/Hz over the corners. Attempt 3, 17 pF of
+cap_cmim on the unit gates (pole near 15 kHz) with the tails, the vbn diode
+and the replica tail at L = 1 um: -89.2 dBc/Hz at typ on the schematic
+(``noise`` bench, scratch, each). On the extracted core with the larger
+tails it reads -88.6 dBc/Hz at ff_cold to -90.3 dBc/Hz at ss_hot (CI
+signoff run). What is left at 1 MHz is the flicker and white noise of the
+tails and the vbn diode themselves, past the filter; halving it needs four
+times their gate area, which the tail node's capacitance and the layout
+would carry. The sum with the cells' own noise stays within -85 dBc/Hz at
+every corner (-87.0 dBc/Hz at worst), and the row stands in
+``signoff/pending``.
+
+vbp window over the corners
+---------------------------
+
+With the loads at 30 um the replica loop puts vbp at 0.11 V at ss_hot and
+0.52 V at ff_cold at code 16, and at 0.556 V at ff_cold's calibrated code
+with Vctrl at 0.3 V (``cell`` and ``tuning`` benches, CI signoff run), so
+vbp_range and vbp_tuning_high miss 0.5 V there. 28 um loads moved ff_cold's
+code-16 figure only to 0.510 V (``cell`` bench, ``signoff sim``), and any
+narrower load takes vbp_tuning_low at ss_hot (0.053 V now) below 0.05 V.
+The triode load's conductance follows the corner too closely for one width
+to hold the window; the rows stand in ``signoff/pending``.

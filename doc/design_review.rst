@@ -160,17 +160,21 @@ tail DAC from their drawn layouts.
      - high
      - The Vctrl current is steered by a pair from a tail that the iref
        reference sets, so its share no longer follows the NMOS threshold.
-       Units of 23 uA, a fixed block of 26 units and 20 um loads put code 0
-       at least 8% below and code 31 at least 16% above 2.5 GHz on the
-       schematic at every corner, before the layout's capacitance.
+       Units of 23 uA and a fixed block of 26 units set the DAC. On the
+       drawn core the ring ran 27% slower than on the schematic, so the
+       tails grew to 112 um against an 80 um vbn diode (1.4 times the DAC
+       current a cell) and the loads to 30 um and 6 um, which centre the
+       extracted band between ss_hot and ss_cold (design notes, "Band low on
+       the drawn core").
      - ``ring`` bench at every corner, extracted core: own rows
        ``band_top`` and ``band_bottom`` (at least 5%). The crossings are in
        ``doc/crossings.rst``.
    * - F2
      - 20 fF more on each tap moved ss_hot 6.1% below target at code 31.
      - high
-     - As F1, with the band sized before extraction and the cells drawn in
-       the order 1, 4, 2, 3.
+     - The band is sized on the extracted core, with the cells drawn in the
+       order 1, 4, 2, 3. The drawn taps carry about 65 fF of wiring each,
+       and each finger of the pair its own gate fringe.
      - Every frequency row on the extracted core.
    * - F3
      - At ss_hot and code 31 vbp fell to 0.017 V and the replica loop lost
@@ -179,9 +183,10 @@ tail DAC from their drawn layouts.
      - The calibrated code at ss_hot is now near the middle of the band.
        The loop is judged at each corner's calibrated code over Vctrl 0.3 V
        to 0.9 V.
-     - ``tuning`` bench at every corner: own rows ``replica_control``,
-       ``vbp_tuning_low`` and ``vbp_tuning_high``. The code-31 row at Vctrl
-       at VDD stays in ``signoff/pending`` while it misses.
+     - ``tuning`` bench at every corner: own rows ``replica_control``
+       (at most 17.8 mV), ``vbp_tuning_low`` and ``vbp_tuning_high``. The
+       last misses at ff_cold (0.556 V), and the code-31 row at Vctrl at
+       VDD at the slow corners; both stand in ``signoff/pending``.
    * - F4
      - The Vctrl device carried 9% of the tail current at ss_hot, so tuning
        reached only 5% to 6%.
@@ -198,7 +203,8 @@ tail DAC from their drawn layouts.
      - Every frequency bench reads from 24 ns. The code-step transient
        shows the error when the logic's next window opens.
      - ``replica_step`` bench at every corner: own rows ``settle_step_8``
-       and ``settle_step_1`` (at most one count, 1.6%).
+       and ``settle_step_1`` (at most one count, 1.6%); the worst is 1.58%
+       after an 8-code step at ss_hot.
    * - F6
      - Bias-chain noise gave about -79 dBc/Hz at 1 MHz, while the cell
        formula alone passed.
@@ -207,16 +213,18 @@ tail DAC from their drawn layouts.
        reference (pole near 15 kHz), bypassed until cal_done. Tails, vbn
        diode and replica tail at L = 1 um.
      - ``noise`` bench at every corner: own rows ``pn_bias_estimate``
-       (at most -92 dBc/Hz) and ``pn_total_estimate`` (at most -85 dBc/Hz),
-       estimates from .noise.
+       (at most -92 dBc/Hz, missed at -88.6 to -90.3 dBc/Hz, pending with
+       three attempts) and ``pn_total_estimate`` (at most -85 dBc/Hz, met
+       at -87.0 dBc/Hz at worst), estimates from .noise.
    * - F7
      - The taps swing about half of the replica's target, which costs about
        5 dB in the cell formula.
      - medium
      - Not fixed. The swing target stays at 0.33 VDD, and every estimate
        uses the measured tap swing.
-     - ``ring`` bench prints ``tap_peak_code16_v``; the ``noise`` bench
-       uses the measured peak. Listed in ``signoff/pending``.
+     - ``ring`` bench prints ``tap_peak_code16_v`` (0.18 V to 0.21 V on
+       the extracted core); the ``noise`` bench uses the measured peak.
+       Listed in ``signoff/pending`` (``swing``).
    * - F8
      - The DAC over mismatch failed at the slow corners.
      - medium
@@ -227,8 +235,10 @@ tail DAC from their drawn layouts.
    * - F9
      - I/Q error over mismatch reached 5.44 degrees.
      - high
-     - The split between ring and buffers was measured, and the larger share
-       mended (design notes).
+     - The split was measured: sigma 2.55 degrees from the buffers and 1.13
+       degrees from the ring core (design notes, "I/Q error over mismatch
+       set by the buffers"). The buffers' share is not mended yet, and the
+       row stands in ``signoff/pending``.
      - ``iq`` bench, 20 samples (row ``iq_error_mismatch``).
    * - F10
      - A listed qro_top would hide the drawn core.
@@ -292,15 +302,17 @@ sizes. Six faults were found, and the sizes in the circuits carry the fixes.
      - With tuning, vbp left 0.05 V to 0.5 V at the calibrated code at
        ss_hot and ff_cold.
      - medium
-     - Loads back at 20 um. vbp is judged at the calibrated code over the
-       Vctrl range.
+     - Loads at 20 um, and 30 um since the tails grew for the drawn core.
+       vbp is judged at the calibrated code over the Vctrl range.
      - ``tuning`` bench: own rows ``vbp_tuning_low`` and
        ``vbp_tuning_high``.
    * - C6
      - The cell's gain at balance near the calibrated current at ss_hot was
        1.60 by hand, below the plan's 1.8.
      - medium
-     - Loads back at 20 um for gain. The start-up rows at codes 0, 16 and
+     - Loads back at 20 um for gain. Since the tails grew for the drawn
+       core the gain at code 16 is below 1.8 at ss_hot and typ, and the row
+       stands in ``signoff/pending``. The start-up rows at codes 0, 16 and
        31 show that the ring starts at every corner.
      - ``cell`` bench (own rows ``cell_gain`` and ``cell_gain_max``) and
        the ``startup`` bench.

@@ -1,0 +1,122 @@
+"""The README's results table, from one signoff run's values.csv.
+
+    python3 scripts/results_table.py signoff/qro.toml build/signoff/qro/spec/values.csv [CORNER,...]
+
+Prints a Markdown table: each row of the configuration with its limit, the
+figure at each corner (the worst sample's for mismatch rows), the netlist that
+the figure came from, and whether it is met at every corner. A row whose bench
+holds a drawn block reads "extracted core" (ring core, tail DAC and delay cell
+from their layouts, the other blocks schematic); "schematic" otherwise. A row
+with no value in the file is printed as "not run", never as met.
+"""
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ("typ", "ss_hot", "ff_cold", "ss_cold")
+DRAWN = ("qro_top", "ring_core", "tail_dac", "dcell")
+
+
+def load_config(path):
+    """The configuration with its included limits: rows and benches."""
+    config = tomllib.loads(Path(path).read_text())
+    rows, benches = list(config.get("spec", [])), list(config.get("bench", []))
+    if "include" in config:
+        included = tomllib.loads(Path(config["include"]).read_text())
+        rows = list(included.get("spec", [])) + rows
+        benches = list(included.get("bench", [])) + benches
+    return rows, {b["name"]: b for b in benches}
+
+
+def netlist_of(bench):
+    """'extracted core' if the bench holds a drawn block, else 'schematic'."""
+    if "cell" in bench:
+        return "extracted core" if bench["cell"] in DRAWN else "schematic"
+    if "deck" in bench:
+        # an instance line whose subcircuit is a drawn block (qro_top holds the core)
+        for line in Path(bench["deck"]).read_text().splitlines():
+            words = line.split()
+            if words and words[0][0] in "xX" and words[-1] in DRAWN:
+                return "extracted core"
+        return "schematic"
+    return "no transistors"
+
+
+def worst(values, row):
+    """The value furthest on the wrong side: the least for a min, the greatest for a max."""
+    return min(values) if "min" in row and "max" not in row else max(values)
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "min" in row:
+        return f"at least {row['min']}{unit}"
+    if "max" in row:
+        return f"at most {row['max']}{unit}"
+    return f"reported{unit}"
+
+
+def meets(value, row):
+    return row.get("min", float("-inf")) <= value <= row.get("max", float("inf"))
+
+
+def main(argv):
+    global CORNERS
+    if len(argv) not in (3, 4):
+        raise SystemExit(__doc__)
+    if len(argv) == 4:
+        CORNERS = tuple(argv[3].split(","))
+    rows, benches = load_config(argv[1])
+    values = defaultdict(lambda: defaultdict(list))
+    with open(argv[2], newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise SystemExit(f"error: {argv[2]} has no row, where and value columns")
+        for record in reader:
+            corner = record["where"].split()[0]
+            try:
+                values[record["row"]][corner].append(float(record["value"]))
+            except ValueError:
+                raise SystemExit(f"error: unreadable value {record['value']!r} of row {record['row']}")
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    for row in rows:
+        bench = benches.get(row["figure"].split(".")[0])
+        if bench:
+            netlist = netlist_of(bench)
+        elif row["figure"].endswith(("area_um2", "width_um", "height_um")):
+            netlist = "layout"
+        else:
+            netlist = "no bench yet"
+        cells, status = [], []
+        for corner in CORNERS:
+            got = values[row["name"]].get(corner)
+            if not got:
+                cells.append("")
+                continue
+            value = worst(got, row)
+            text = f"{value:.3g}"
+            if len(got) > 1:
+                text += f" (worst of {len(got)})"
+            cells.append(text)
+            status.append(meets(value, row))
+        if not status:
+            verdict = "not run"
+        elif all(status):
+            verdict = "met"
+        else:
+            missed = [c for c, v in zip(CORNERS, cells) if v and not meets(
+                worst(values[row["name"]][c], row), row)]
+            verdict = "missed at " + ", ".join(missed)
+        if row.get("stretch"):
+            verdict += " (stretch)"
+        print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} | {verdict} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
