@@ -13,7 +13,16 @@ setup:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest cocotb klayout
 
 # Logic for the d_cosim decks
-build: build/cal_ctrl_cosim.vvp
+build: build/cal_ctrl_cosim.vvp build/qro_top_nopull.sp
+
+# qro_top with the start-up pull's gate held at vss, for the startup_nopull
+# bench alone (the pull device stays, so the tap's load is the product's)
+build/qro_top_nopull.sp: circuits/qro_top.sp
+	mkdir -p build
+	sed -e 's/^\.subckt qro_top /.subckt qro_top_nopull /' -e 's/^\.ends qro_top/.ends qro_top_nopull/' \
+		-e 's/^xsp r1p pull vss vss /xsp r1p vss vss vss /' $< > $@
+	grep -q '^xsp r1p vss vss vss ' $@
+	grep -q '^\.subckt qro_top_nopull ' $@
 
 build/cal_ctrl_cosim.vvp: rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 	mkdir -p build

@@ -304,10 +304,14 @@ other part's devices given mm_ok=0 in a scratch copy). Within the buffers,
 the first stage alone gave 1.59 degrees and the second alone 1.47 degrees,
 with the kit's gates in both runs. So the buffers carry the larger share,
 split about evenly between their two inverter stages. Not fixed: four times
-the area in the first stage would cut its share by half, but it loads the
-I and Q taps by some 100 fF more each, which the divider and dummy inputs on
-the other taps would have to match and the band would have to be recentred
-for; and the ring's own share alone reaches 2.71 degrees in 20 samples.
+the area in the first stage would cut its share by half, but its inverters
+are biased at their trip point, so their current grows with them. Each
+buffer draws 0.72 mA at typ (``buffer`` bench, CI signoff run), most of it
+in the first stage, and four times that would take the analog power from
+19.2 mW past its 20 mW limit; a smaller coupling capacitor could hold the
+taps' load (43.5 fF now) but not the current. The ring's own share alone
+reaches 2.71 degrees in 20 samples. Meeting the row needs a buffer whose
+matching does not cost class-A current, which is not designed yet;
 iq_error_mismatch stays in ``signoff/pending``.
 
 Bias-chain noise

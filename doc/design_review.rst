@@ -69,9 +69,12 @@ README's results table.
      - medium
      - vbp is held near its working level while en is low. A pull on tap
        r1p stays on for about 4 ns after en rises.
-     - ``startup`` bench from all nodes at 0 (uic, no .ic) at every corner,
-       code 16. Codes 0 and 31, vbp starting at VDD and the run with the pull
-       removed are not run yet.
+     - ``startup`` bench from all nodes at 0 (uic, no .ic) at every corner:
+       code 16 (row ``startup``), codes 0 and 31 and vbp starting at VDD
+       (own rows ``startup_code0``, ``startup_code31``,
+       ``startup_vbp_high``). ``startup_nopull`` bench: code 16 with the
+       pull's gate held at vss, a stretch row that gates nothing; on the
+       extracted core the ring starts within 5.1 ns without the pull too.
    * - R7
      - The Vctrl device leaves saturation near 0.9 V at ss_hot, so tune_up
        falls short.

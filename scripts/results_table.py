@@ -17,7 +17,7 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("typ", "ss_hot", "ff_cold", "ss_cold")
-DRAWN = ("qro_top", "ring_core", "tail_dac", "dcell")
+DRAWN = ("qro_top", "qro_top_nopull", "ring_core", "tail_dac", "dcell")
 
 
 def load_config(path):
