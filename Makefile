@@ -28,12 +28,17 @@ build/cal_ctrl_cosim.vvp: rtl/cal_ctrl_cosim.sv rtl/cal_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -s cal_ctrl_cosim -o $@ $^
 
-# Ring core and tail DAC layouts from the kit's PCells
-layout:
+# Ring core and tail DAC layouts from the kit's PCells, drawn once for
+# extract, rules and plot alike
+GDS := build/layout/ring_core.gds build/layout/tail_dac.gds
+layout: $(GDS)
+
+$(GDS) &: layout/ring_core.py circuits/ring_core.sp circuits/dcell.sp circuits/tail_dac.sp
 	$(PYTHON_EXE) layout/ring_core.py
 
-# Magic's netlists of the drawn blocks, with each multi-finger transistor folded
-# back into one device for the benches (build/extracted/CELL.merged.spice)
+# Magic's netlists of the drawn blocks, with each group of equal parallel
+# fingers folded into one finger with m for the benches
+# (build/extracted/CELL.merged.spice)
 DRAWN := ring_core tail_dac dcell
 extract: layout
 	signoff extract signoff/extract/drawn.toml $(DRAWN)

@@ -66,11 +66,9 @@ def meets(value, row):
 
 
 def main(argv):
-    global CORNERS
     if len(argv) not in (3, 4):
         raise SystemExit(__doc__)
-    if len(argv) == 4:
-        CORNERS = tuple(argv[3].split(","))
+    corners = tuple(argv[3].split(",")) if len(argv) == 4 else CORNERS
     rows, benches = load_config(argv[1])
     values = defaultdict(lambda: defaultdict(list))
     with open(argv[2], newline="") as f:
@@ -83,8 +81,8 @@ def main(argv):
                 values[record["row"]][corner].append(float(record["value"]))
             except ValueError:
                 raise SystemExit(f"error: unreadable value {record['value']!r} of row {record['row']}")
-    print("| Row | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    print("| Row | Limit | " + " | ".join(corners) + " | Netlist | Status |")
+    print("|---|---|" + "---|" * len(corners) + "---|---|")
     for row in rows:
         bench = benches.get(row["figure"].split(".")[0])
         if bench:
@@ -94,7 +92,7 @@ def main(argv):
         else:
             netlist = "no bench yet"
         cells, status = [], []
-        for corner in CORNERS:
+        for corner in corners:
             got = values[row["name"]].get(corner)
             if not got:
                 cells.append("")
@@ -110,7 +108,7 @@ def main(argv):
         elif all(status):
             verdict = "met"
         else:
-            missed = [c for c, v in zip(CORNERS, cells) if v and not meets(
+            missed = [c for c, v in zip(corners, cells) if v and not meets(
                 worst(values[row["name"]][c], row), row)]
             verdict = "missed at " + ", ".join(missed)
         if row.get("stretch"):
