@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from qro import phase, ring, spice
+from qro import blocks, model, phase, ring, spice
 
 START_CODE = 16
 START_STEP = 8
@@ -108,7 +108,7 @@ def main() -> int:
 
     # Search on transistors with an ideal counter down to the logic's step
     print(f"calibration: ring search from code {START_CODE}, step {START_STEP} to step {LOGIC_STEP}", flush=True)
-    start, step, _, _ = ring.trim_search(START_CODE, START_STEP, stop_step=LOGIC_STEP)
+    start, step, _, frequencies = ring.trim_search(START_CODE, START_STEP, stop_step=LOGIC_STEP)
     if step != LOGIC_STEP:
         raise spice.SimulationError(f"ring search stopped at step {step}, not {LOGIC_STEP}")
 
@@ -134,18 +134,35 @@ def main() -> int:
     # I/Q error of the calibrated clocks
     iq = phase.measure_file(folder / "calibrated_iq.txt", "v(clk_i)", "v(clk_q)", settle=measure_from * 1e-9)
 
+    # Model at the code where the logic ended
+    # The model's ring law takes the search's own transient where it ran one
+    # at a law code, since the deck is the same.
+    print("calibration: model from block simulations at this corner", flush=True)
+    sweep = blocks.dac_sweep(folder)
+    points = {code: frequencies.get(code) or ring.point(code, model.VCTRL_CAL).f_hz for code in blocks.LAW_CODES}
+    law = model.fit_ring_law([sweep.current[code] for code in points], list(points.values()))
+    f_model = model.frequency(round(code_final), model.VCTRL_CAL, sweep.current, sweep.tuning, law)
+    agreement = 100 * abs(f_model - f_ghz * 1e9) / (f_ghz * 1e9)
+    print(
+        f"calibration: code {code_final:.0f}, transistors {f_ghz:.4f} GHz, model {f_model / 1e9:.4f} GHz "
+        f"(fit residual {law.residual_pct:.2f}%)",
+        flush=True,
+    )
+
     spice.emit("code_start", start, ".0f")
     spice.emit("code_final", code_final, ".0f")
     spice.emit("done_ns", done_ns)
     spice.emit("f_ghz", f_ghz)
     spice.emit("fcal_error_pct", 100 * abs(f_ghz * 1e9 - ring.TARGET_HZ) / ring.TARGET_HZ)
     spice.emit("iq_error_deg", abs(iq.error_deg))
+    spice.emit("f_model_ghz", f_model / 1e9)
+    spice.emit("agreement_pct", agreement)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, spice.SetupError, phase.PhaseError, phase.WaveformError, ValueError) as error:
+    except (spice.SimulationError, spice.SetupError, phase.PhaseError, phase.WaveformError, model.ModelError, ValueError) as error:
         print(f"calibration: {error}", file=sys.stderr)
         sys.exit(1)

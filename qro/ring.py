@@ -54,7 +54,8 @@ cld div_clk 0 5f
 
 FREQUENCY_CONTROL = """
 .control
-save v(vdd) v(clk_i) v(xdut.vbp) v(xdut.xrep.xloop.rep) v(xdut.xrep.xloop.vref)
+save v(vdd) v(clk_i) v(clk_q) v(xdut.vbp) v(xdut.xrep.xloop.rep) v(xdut.xrep.xloop.vref)
++ v(xdut.r2p) v(xdut.r2n) v(xdut.r4p) v(xdut.r4n)
 tran 4p 34n
 meas tran vsup avg v(vdd) from=1n to=2n
 let vh = 0.5 * vsup
@@ -65,8 +66,18 @@ meas tran vbp_v avg v(xdut.vbp) from=24n to=34n
 let rep_error = v(xdut.xrep.xloop.rep) - v(xdut.xrep.xloop.vref)
 meas tran rep_error_v avg rep_error from=24n to=34n
 let rep_error_mv = 1e3 * rep_error_v
-print f_ghz vbp_v rep_error_mv
+let tap_i = v(xdut.r4p) - v(xdut.r4n)
+meas tran a_v max tap_i from=24n to=34n
+print f_ghz vbp_v rep_error_mv a_v
+WAVEFORMS
 .endc
+"""
+
+# I and Q at the taps and at the buffer outputs, for the quadrature model
+WAVEFORM_LINES = """set wr_vecnames
+set wr_singlescale
+let tap_q = v(xdut.r2n) - v(xdut.r2p)
+wrdata FILE tap_i tap_q v(clk_i) v(clk_q)
 """
 
 
@@ -131,23 +142,35 @@ def static_code(code: int) -> str:
     return "\n".join(lines) + "\n"
 
 
-def frequency_deck(code: int, vctrl: float) -> str:
-    return fixture(vctrl) + "\n" + static_code(code) + FREQUENCY_CONTROL
+def frequency_deck(code: int, vctrl: float, waveforms: str = "") -> str:
+    lines = WAVEFORM_LINES.replace("FILE", waveforms) if waveforms else ""
+    return fixture(vctrl) + "\n" + static_code(code) + FREQUENCY_CONTROL.replace("WAVEFORMS\n", lines)
 
 
 class RingPoint(NamedTuple):
     f_hz: float
     vbp_v: float
     rep_error_mv: float
+    a_v: float
 
 
-def point(code: int, vctrl: float = 0.6) -> RingPoint:
-    """Ring frequency, vbp and replica error at one code and Vctrl, over 15 periods of clk_i after 24 ns."""
+def point(code: int, vctrl: float = 0.6, waveforms: str = "") -> RingPoint:
+    """Ring frequency, vbp, replica error and tap peak at one code and Vctrl.
+
+    The frequency is taken over 15 periods of clk_i after 24 ns, and the
+    taps' differential peak (r4) over the same 10 ns. With waveforms set,
+    the run also writes I and Q at the taps and the outputs into that file
+    of the run folder.
+    """
     name = f"ring_c{code}_v{round(vctrl * 1000)}"
-    values = spice.run(name, frequency_deck(code, vctrl))
-    f_ghz, vbp_v, rep_error_mv = spice.require(values, "f_ghz", "vbp_v", "rep_error_mv")
-    print(f"ring: code {code}, Vctrl {vctrl:.2f} V: {f_ghz:.4f} GHz, vbp {vbp_v:.3f} V, replica error {rep_error_mv:.1f} mV", flush=True)
-    return RingPoint(f_ghz * 1e9, vbp_v, rep_error_mv)
+    values = spice.run(name, frequency_deck(code, vctrl, waveforms))
+    f_ghz, vbp_v, rep_error_mv, a_v = spice.require(values, "f_ghz", "vbp_v", "rep_error_mv", "a_v")
+    print(
+        f"ring: code {code}, Vctrl {vctrl:.2f} V: {f_ghz:.4f} GHz, vbp {vbp_v:.3f} V, "
+        f"replica error {rep_error_mv:.1f} mV, tap peak {a_v:.3f} V",
+        flush=True,
+    )
+    return RingPoint(f_ghz * 1e9, vbp_v, rep_error_mv, a_v)
 
 
 def frequency(code: int, vctrl: float = 0.6) -> float:

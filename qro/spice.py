@@ -107,7 +107,23 @@ def parse_log(text: str) -> tuple[dict[str, float], list[str], list[str]]:
     return values, failed, errors
 
 
-def run(name: str, body: str, may_fail: tuple[str, ...] = ()) -> dict[str, float]:
+def mismatch_header(header: Path, folder: Path) -> Path:
+    """Copy of the corner's header that loads each model library's mismatch section.
+
+    Every device instance then draws its own mismatch from the header's fixed
+    seed, so copies of a block in one deck are independent samples.
+    """
+    text = header.read_text(errors="replace")
+    pattern = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP)\.lib\s+)(\w+?)(_mismatch)?\s*$", re.IGNORECASE | re.MULTILINE)
+    changed, count = pattern.subn(lambda match: f"{match.group(1)}{match.group(2)}_mismatch", text)
+    if count < 4:
+        raise SetupError(f"{header} names {count} of the four MOS, resistor and capacitor libraries; cannot add mismatch")
+    copy = folder / "header_mismatch.spice"
+    copy.write_text(changed)
+    return copy
+
+
+def run(name: str, body: str, may_fail: tuple[str, ...] = (), mismatch: bool = False) -> dict[str, float]:
     """Run one deck at the corner that signoff has set up and return its figures.
 
     The deck is $SIGNOFF_DIR/NAME.sp: a title line, the corner's header,
@@ -119,6 +135,8 @@ def run(name: str, body: str, may_fail: tuple[str, ...] = ()) -> dict[str, float
         raise ValueError(f"deck name {name!r} must be a plain word")
     folder, header, netlist = environment()
     check_spiceinit(folder)
+    if mismatch:
+        header = mismatch_header(header, folder)
     allowed = {measure.lower() for measure in may_fail}
 
     # write the deck

@@ -15,6 +15,7 @@ sys.dont_write_bytecode = True
 import runner  # noqa: E402
 
 BUILD = ROOT / "build" / "logic" / "cocotb"
+LAW_TABLE = ROOT / "tests" / "cases" / "model_ring_law.csv"
 
 
 def fail(message: str) -> None:
@@ -32,7 +33,10 @@ def test_outcomes(results: Path) -> dict[str, bool]:
 
 
 def main() -> int:
-    # Build and run the bench
+    # Build and run the bench on the model's ring law
+    if not LAW_TABLE.is_file():
+        fail(f"{LAW_TABLE} is missing, write it with scripts/model_cases.py")
+    print(f"ring law table {LAW_TABLE}", flush=True)
     try:
         results, checks = runner.run_bench(BUILD)
     except Exception as error:

@@ -7,17 +7,22 @@ import math
 import os
 from collections.abc import Callable
 from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 
-from qro.search import CODE_MAX, STEP_MAX, TARGET_COUNT, binary_search, next_step
+from qro.search import CODE_MAX, STEP_MAX, TARGET_COUNT, binary_search, counter, ideal_count, next_step
 
 REF_PS = 6400
 DIVIDE = 4
 F_TARGET = 2.5e9
+LAW_TABLE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "model_ring_law.csv"
+CORNERS = ("typ", "ss_hot", "ff_cold", "ss_cold")
+RELEASE_PS = 1000
 
 # Sequencer timing in refclk cycles
 # Cycles count from the last refclk edge before rst_n rises. The first two pass in the
@@ -32,12 +37,78 @@ DECIDE_CYCLES = 1
 Law = Callable[[int], float]
 
 
-def stand_in_law(center: float = 15.5, stall_above: int | None = None) -> Law:
-    """Ring frequency against code, exactly 2.5 GHz at `center`.
+# Ring laws
 
-    It stands in until the project's model exists: the ring frequency follows the tail
-    current, 37 fixed DAC units plus the code plus the Vctrl device's share (about 20%,
-    or 0.2 x 57 units at Vctrl 0.6 V). Above `stall_above` the ring is stopped.
+@cache
+def model_laws(path: Path = LAW_TABLE) -> dict[str, tuple[float, ...]]:
+    """Model frequency at every code for each corner of the ring law table."""
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.reader(lines))
+    if not rows or rows[0] != ["corner", "code", "f_hz"]:
+        raise ValueError(f"{path}: header {rows[:1]}, expected corner,code,f_hz")
+
+    laws: dict[str, dict[int, float]] = {}
+    for row in rows[1:]:
+        if len(row) != 3:
+            raise ValueError(f"{path}: row {row} is not corner, code, f_hz")
+        corner, code, frequency = row[0], int(row[1]), float(row[2])
+        if not 0 <= code <= CODE_MAX or code in laws.get(corner, {}):
+            raise ValueError(f"{path}: corner {corner} code {code} is out of range or repeated")
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise ValueError(f"{path}: corner {corner} code {code} has frequency {frequency}")
+        laws.setdefault(corner, {})[code] = frequency
+
+    for corner in CORNERS:
+        if len(laws.get(corner, {})) != CODE_MAX + 1:
+            raise ValueError(f"{path}: corner {corner} has {len(laws.get(corner, {}))} codes, not {CODE_MAX + 1}")
+    return {corner: tuple(codes[code] for code in range(CODE_MAX + 1)) for corner, codes in laws.items()}
+
+
+def model_law(corner: str) -> Law:
+    frequencies = model_laws()[corner]
+
+    def frequency(code: int) -> float:
+        if not 0 <= code <= CODE_MAX:
+            raise IndexError(f"code {code} lies outside the ring law")
+        return frequencies[code]
+
+    return frequency
+
+
+def frequency_at(law: Law, point: float) -> float:
+    """Frequency at a fractional code, linear between codes."""
+    low = min(math.floor(point), CODE_MAX - 1)
+    return law(low) + (point - low) * (law(low + 1) - law(low))
+
+
+def scaled(law: Law, point: float, frequency: float = F_TARGET) -> Law:
+    """`law` scaled to give exactly `frequency` at the code `point`."""
+    scale = frequency / frequency_at(law, point)
+    return lambda code: frequency if code == point else scale * law(code)
+
+
+def stalled(law: Law, stall_above: int) -> Law:
+    """`law` with the ring stopped above `stall_above`."""
+    return lambda code: 0.0 if code > stall_above else law(code)
+
+
+def crossing(law: Law) -> float | None:
+    """Fractional code where `law` first reaches 2.5 GHz, None outside the codes."""
+    for code in range(CODE_MAX):
+        low, high = law(code), law(code + 1)
+        if low == F_TARGET:
+            return float(code)
+        if low < F_TARGET <= high:
+            return code + (F_TARGET - low) / (high - low)
+    return None
+
+
+def stand_in_law(center: float = 15.5, stall_above: int | None = None) -> Law:
+    """Linear ring law, exactly 2.5 GHz at `center`, for tests of the ring model itself.
+
+    The frequency follows the tail current, 37 fixed DAC units plus the code plus the
+    Vctrl device's share (0.2 x 57 units at Vctrl 0.6 V). Above `stall_above` the ring
+    is stopped.
     """
 
     def units(code: float) -> float:
@@ -178,6 +249,27 @@ class Checks:
         return ok
 
 
+# Model search
+
+# The count of a window is floor(n + phase), so a late phase reads one more count.
+LATE_PHASE = 1 - 1e-9
+
+
+def model_finals(law: Law, start_code: int, start_step: int) -> set[int]:
+    """Every final code of the model's search, with each window opening at any phase."""
+    finals = set()
+    for pattern in range(2 ** steps_of(start_step)):
+        windows = iter(range(STEP_MAX))
+
+        # Take each window early or late
+        def count(code: int) -> int:
+            late = pattern >> next(windows) & 1
+            return ideal_count(law(code), LATE_PHASE if late else 0.0)
+
+        finals.add(binary_search(count, start_code, start_step)[0])
+    return finals
+
+
 # Stimulus
 
 @dataclass
@@ -191,6 +283,7 @@ class Case:
     slow_ps: int = 0
     slow_scale: float = 1.0
     near_code: int | None = None
+    phase: float | None = None
 
 
 def now_ps() -> int:
@@ -252,7 +345,7 @@ async def run_case(dut, checks: Checks, case: Case) -> dict:
     dut.start_step.value = case.start_step
     reset_cycles = 4 + math.ceil(max(0, -case.ring_delay_ps) / REF_PS)
     origin = entered + REF_PS // 2 + (reset_cycles - 1) * REF_PS
-    release = origin + 1000
+    release = origin + RELEASE_PS
 
     # Start the ring and the output monitor
     ring = Ring(case.law, release + case.ring_delay_ps, origin, case.slow_ps, case.slow_scale)
@@ -311,7 +404,7 @@ async def run_case(dut, checks: Checks, case: Case) -> dict:
                   f"code {final}, search {expected.final}, steps {[tuple(step) for step in expected.steps]}")
 
     # Final frequency error, graded where the target lies within the search's reach
-    result = {"final": final, "steps": expected.steps}
+    result = {"final": final, "steps": expected.steps, "search": expected.final}
     if final is not None:
         error = 100 * (case.law(final) / F_TARGET - 1)
         neighbours = [code for code in (final - 1, final + 1) if 0 <= code <= CODE_MAX and case.law(code) > 0]
@@ -325,9 +418,13 @@ async def run_case(dut, checks: Checks, case: Case) -> dict:
     else:
         print(f"{name}: code unknown (search {expected.final})", flush=True)
 
+    # Allow a farther final only where the model's own search ends there, because a count
+    # within a phase of 64 on the way decides the side.
     if case.near_code is not None:
-        checks.record(name, "near_start", final is not None and abs(final - case.near_code) <= 1,
-                      f"code {final}, start {case.near_code}")
+        finals = model_finals(case.law, case.start_code, case.start_step)
+        near = final is not None and (abs(final - case.near_code) <= 1 or final in finals)
+        checks.record(name, "near_start", near,
+                      f"code {final}, start {case.near_code}, model finals over phases {sorted(finals)}")
     return result
 
 
@@ -359,11 +456,70 @@ def phase_offset(number: int) -> int:
     return -5000 - (389 * number) % 1600
 
 
+def delay_for_phase(law: Law, code: int, phase: float) -> int:
+    """Ring start before rst_n rises that opens the first window `phase` of a period after an edge."""
+    period = 1e12 * DIVIDE / law(code)
+    opening = REF_PS * window_edges(1)[0] - RELEASE_PS
+    cycles = math.ceil((opening + 5000) / period)
+    return round(opening - (cycles + phase) * period)
+
+
 # Tests
 
 @cocotb.test()
+async def corner_laws(dut):
+    pins = ((16, 8), (0, 16), (31, 16), (16, 15), (31, 31))
+    phases = (0.15, 0.5, 0.85)
+    laws = {corner: model_law(corner) for corner in CORNERS}
+    cases_of = {
+        corner: [
+            Case(f"{corner} code {code} step {step} phase {phase}", law, code, step, center=crossing(law),
+                 ring_delay_ps=delay_for_phase(law, code, phase), phase=phase)
+            for code, step in pins
+            for phase in phases
+        ]
+        for corner, law in laws.items()
+    }
+    cases = [case for corner in CORNERS for case in cases_of[corner]]
+    checks = Checks("corner_laws")
+    results = await run_cases(dut, checks, cases)
+
+    # Compare with the model's own search
+    # Where a window reads either side of a boundary by phase, the edge-exact search
+    # decides which of the model's finals the logic must reach.
+    for case in cases:
+        final, search = results[case.name]["final"], results[case.name]["search"]
+        model_final = binary_search(counter(case.law, case.phase), case.start_code, case.start_step)[0]
+        finals = model_finals(case.law, case.start_code, case.start_step)
+        if len(finals) == 1:
+            ok = final == model_final
+        else:
+            ok = final in finals and final == search
+        checks.record(case.name, "model_search", ok,
+                      f"code {final}, model {model_final} at phase {case.phase}, "
+                      f"model over phases {sorted(finals)}, edge-exact search {search}")
+
+    # Check the calibrated frequency of each corner
+    for corner in CORNERS:
+        law = laws[corner]
+        reached = [results[case.name]["final"] for case in cases_of[corner]]
+        finals = sorted({final for final in reached if final is not None})
+        errors = [100 * (law(final) / F_TARGET - 1) for final in finals]
+        worst = max(errors, key=abs, default=math.nan)
+        ok = None not in reached and abs(worst) <= 5
+        checks.record(corner, "fcal_5pct", ok,
+                      f"codes {finals}, {reached.count(None)} unknown, worst error {worst:+.2f}%")
+        frequencies = ", ".join(f"{law(final) / 1e9:.4f}" for final in finals)
+        print(f"{corner}: calibrated codes {finals}, {frequencies} GHz, worst error {worst:+.2f}% "
+              f"against 5%: {'pass' if ok else 'FAIL'}", flush=True)
+    finish(checks, cases)
+
+
+@cocotb.test()
 async def sweep_start_pins(dut):
-    law = stand_in_law()
+    # Scale the model's typ law to 2.5 GHz at code 15.5. Code 15 then raises and code 16
+    # lowers, so large steps drive the code sum past 31 and below 0.
+    law = scaled(model_law("typ"), 15.5)
     cases = [
         Case(f"sweep code {code} step {step}", law, code, step, center=15.5, ring_delay_ps=phase_offset(number),
              near_code=16 if (code, step) == (16, 15) else None)
@@ -376,9 +532,10 @@ async def sweep_start_pins(dut):
 
 @cocotb.test()
 async def target_near_start(dut):
+    # Scale the model's typ law to put 2.5 GHz beside the start code
     cases = []
     for center in (15.6, 16.0, 16.4):
-        law = stand_in_law(center)
+        law = scaled(model_law("typ"), center)
         for step in range(STEP_MAX + 1):
             near = 16 if step == 15 else None
             cases.append(Case(f"near {center} step {step}", law, 16, step, center=center,
@@ -390,9 +547,9 @@ async def target_near_start(dut):
 
 @cocotb.test()
 async def enable_with_reset(dut):
-    # Place the target at code 15.0, where the count is exactly 64, so that no visited
-    # code reads 63 or 64 by phase alone and the two starts must agree exactly.
-    law = stand_in_law(15.0)
+    # Scale the model's typ law to exactly 2.5 GHz (64 counts) at code 15, so that no
+    # visited code reads 63 or 64 by phase alone and the two starts must agree exactly.
+    law = scaled(model_law("typ"), 15)
     checks = Checks("enable_with_reset")
     cases = []
     for code, step in ((16, 15), (15, 2), (15, 1), (31, 16), (0, 31)):
@@ -413,10 +570,11 @@ async def enable_with_reset(dut):
 
 @cocotb.test()
 async def stalled_ring(dut):
-    law = stand_in_law(15.5, stall_above=22)
+    # Stop the model's typ ring above code 22
+    law = stalled(model_law("typ"), 22)
     checks = Checks("stalled_ring")
     cases = [
-        Case(f"stall code {code} step {step}", law, code, step, center=15.5, ring_delay_ps=phase_offset(number))
+        Case(f"stall code {code} step {step}", law, code, step, center=crossing(law), ring_delay_ps=phase_offset(number))
         for number, (code, step) in enumerate(((31, 16), (31, 31), (24, 8), (23, 1), (16, 15), (28, 4)))
     ]
     results = await run_cases(dut, checks, cases)
@@ -432,12 +590,13 @@ async def stalled_ring(dut):
 
 @cocotb.test()
 async def count_on_boundary(dut):
-    # 63.5 counts at code 16 read 63 or 64 by phase, 64.0 counts read exactly 64.
+    # Scale the model's typ law to 63.5 and to 64.0 counts at code 16. 63.5 counts read
+    # 63 or 64 by phase, 64.0 counts read exactly 64.
     checks = Checks("count_on_boundary")
     cases = []
     for counts in (63.5, 64.0):
-        center = center_for(counts, 16)
-        law = stand_in_law(center)
+        law = scaled(model_law("typ"), 16, F_TARGET * counts / TARGET_COUNT)
+        center = crossing(law)
         for code, step in ((16, 1), (16, 2), (15, 1), (16, 15)):
             for phase in range(4):
                 cases.append(Case(f"counts {counts} code {code} step {step} phase {phase}", law, code, step,

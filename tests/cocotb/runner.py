@@ -9,7 +9,7 @@ from cocotb_tools.runner import get_runner
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-TESTS = ["sweep_start_pins", "target_near_start", "enable_with_reset", "stalled_ring", "count_on_boundary"]
+TESTS = ["corner_laws", "sweep_start_pins", "target_near_start", "enable_with_reset", "stalled_ring", "count_on_boundary"]
 
 
 def run_bench(build_dir: Path, sources: list[Path] | None = None) -> tuple[Path, Path]:

@@ -1,0 +1,172 @@
+"""Oscillator model"""
+
+from __future__ import annotations
+
+import math
+from collections.abc import Sequence
+from typing import NamedTuple
+
+import numpy as np
+
+from qro import search
+
+F0_HZ = 2.5e9
+FM_HZ = 1e6
+VCTRL_CAL = 0.6
+
+
+class ModelError(ValueError):
+    """Model parameters that cannot give an answer."""
+
+
+class RingLaw(NamedTuple):
+    """f = f_ref (I / I_ref)^k, fitted to ring transients."""
+
+    f_ref: float
+    i_ref: float
+    k: float
+    residual_pct: float
+
+
+class Tuning(NamedTuple):
+    """Tail current against Vctrl at one code, the V-to-I's share."""
+
+    vctrl: np.ndarray
+    delta_i: np.ndarray
+
+
+def _finite(name: str, values) -> np.ndarray:
+    array = np.asarray(values, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} must be finite numbers, not {values!r}")
+    return array
+
+
+# Tail current against code and Vctrl
+
+def tuning_from_sweep(vctrl: Sequence[float], current: Sequence[float]) -> Tuning:
+    """ΔI_V(Vctrl) = I_T(code, Vctrl) - I_T(code, 0.6 V), from a sweep at one code."""
+    vctrl = _finite("Vctrl", vctrl)
+    current = _finite("tail current", current)
+    if vctrl.shape != current.shape or vctrl.size < 2:
+        raise ModelError("the Vctrl sweep needs two or more points with a current each")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ModelError("the Vctrl sweep must rise")
+    at_cal = float(np.interp(VCTRL_CAL, vctrl, current))
+    return Tuning(vctrl, current - at_cal)
+
+
+def tail_current(code: int, vctrl: float, dac_current: Sequence[float], tuning: Tuning) -> float:
+    """I_T(code, Vctrl) = I_DAC(code) + ΔI_V(Vctrl)."""
+    dac_current = _finite("DAC current", dac_current)
+    if not 0 <= code < dac_current.size:
+        raise ModelError(f"code {code} lies outside the DAC's {dac_current.size} codes")
+    if not tuning.vctrl[0] <= vctrl <= tuning.vctrl[-1]:
+        raise ModelError(f"Vctrl {vctrl} V lies outside the swept {tuning.vctrl[0]} to {tuning.vctrl[-1]} V")
+    return float(dac_current[code] + np.interp(vctrl, tuning.vctrl, tuning.delta_i))
+
+
+# Ring frequency against tail current
+
+def ring_frequency(current: float, law: RingLaw) -> float:
+    """f = f_ref (I / I_ref)^k."""
+    if not current > 0:
+        raise ModelError(f"tail current {current} A must be positive")
+    return law.f_ref * (current / law.i_ref) ** law.k
+
+
+def fit_ring_law(current: Sequence[float], frequency: Sequence[float]) -> RingLaw:
+    """Least-squares fit of ln f = ln f_ref + k ln(I / I_ref), I_ref the geometric mean.
+
+    The residual is the largest distance of a point from the law, in percent.
+    """
+    current = _finite("tail current", current)
+    frequency = _finite("ring frequency", frequency)
+    if current.shape != frequency.shape or current.size < 2:
+        raise ModelError("the ring law needs two or more transients, each with a current")
+    if np.any(current <= 0) or np.any(frequency <= 0):
+        raise ModelError("currents and frequencies of the ring law must be positive")
+    if np.unique(current).size < 2:
+        raise ModelError("the ring law needs two different currents")
+    x = np.log(current)
+    i_ref = float(np.exp(x.mean()))
+    k, ln_f_ref = np.polyfit(x - x.mean(), np.log(frequency), 1)
+    law = RingLaw(float(np.exp(ln_f_ref)), i_ref, float(k), 0.0)
+    fitted = np.array([ring_frequency(value, law) for value in current])
+    residual = float(np.max(np.abs(fitted / frequency - 1))) * 100
+    return law._replace(residual_pct=residual)
+
+
+def frequency(code: int, vctrl: float, dac_current, tuning: Tuning, law: RingLaw) -> float:
+    """f(code, Vctrl) = f_ref (I_T(code, Vctrl) / I_ref)^k."""
+    return ring_frequency(tail_current(code, vctrl, dac_current, tuning), law)
+
+
+# Calibration search
+
+def calibrate(ring_hz, start_code: int = 16, start_step: int = 8, phase: float = 0.0):
+    """Final code and steps of cal_ctrl's search on ring_hz(code).
+
+    Counts are the logic's: div_clk edges in 16 refclk periods, 7 bits,
+    with the first edge phase of a period into the window.
+    """
+    return search.binary_search(search.counter(ring_hz, phase), start_code, start_step)
+
+
+def error_pct(f_hz: float, target_hz: float = F0_HZ) -> float:
+    return 100 * abs(f_hz - target_hz) / target_hz
+
+
+# Phase noise
+
+def cell_phase_noise(sv: float, amplitude: float, f0: float = F0_HZ, fm: float = FM_HZ) -> float:
+    """L(fm) = Sv / (2 pi^2 A^2) (f0 / fm)^2, in dBc/Hz."""
+    if not sv > 0 or not amplitude > 0 or not f0 > 0 or not fm > 0:
+        raise ModelError(f"Sv {sv}, A {amplitude}, f0 {f0} and fm {fm} must be positive")
+    return 10 * math.log10(sv / (2 * math.pi**2 * amplitude**2) * (f0 / fm) ** 2)
+
+
+def bias_phase_noise(si_rel: float, k: float, f0: float = F0_HZ, fm: float = FM_HZ) -> float:
+    """L(fm) = (k f0)^2 (S_I / I^2) / (2 fm^2), in dBc/Hz: the tail current's noise as FM."""
+    if not si_rel > 0 or not k > 0 or not f0 > 0 or not fm > 0:
+        raise ModelError(f"S_I/I^2 {si_rel}, k {k}, f0 {f0} and fm {fm} must be positive")
+    return 10 * math.log10((k * f0) ** 2 * si_rel / (2 * fm**2))
+
+
+def power_sum_db(*levels_db: float) -> float:
+    """Sum of uncorrelated noise levels given in dB."""
+    if not levels_db:
+        raise ModelError("no levels to add")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels_db))
+
+
+# Quadrature
+
+def quadrature_share(taps_deg: float, outputs_deg: float) -> tuple[float, float]:
+    """Systematic I/Q error of the taps (ring and its loads) and of the buffers.
+
+    The buffers' share is what their delays add between the taps and the
+    outputs: error at the outputs minus error at the taps.
+    """
+    return taps_deg, outputs_deg - taps_deg
+
+
+def delay_error_deg(delay_difference_s: float, f_hz: float) -> float:
+    """Δφ = 360 f Δτ, the phase that a delay difference between I and Q makes."""
+    return 360.0 * f_hz * delay_difference_s
+
+
+def quadrature_sigma_deg(buffer_delay_sigma_s: float, cell_delay_sigma_s: float, f_hz: float) -> float:
+    """Spread of the I/Q error from independent delay mismatch.
+
+    The I and Q buffers each add their own delay error, so their difference
+    has sqrt(2) times one buffer's sigma. Between the I and Q taps lie two of
+    the four cells, and a cell's delay error moves the taps on one side of it
+    against the other, so the four cells add 180 f sqrt(4) sigma_cell degrees
+    (360 f sigma_cell).
+    """
+    if buffer_delay_sigma_s < 0 or cell_delay_sigma_s < 0 or not f_hz > 0:
+        raise ModelError("delay sigmas must not be negative and f must be positive")
+    buffers = delay_error_deg(math.sqrt(2) * buffer_delay_sigma_s, f_hz)
+    cells = delay_error_deg(cell_delay_sigma_s, f_hz)
+    return math.hypot(buffers, cells)
