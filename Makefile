@@ -4,13 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/qro.toml
 CORNER ?= typ
 
-.PHONY: setup build layout extract plot rules test logic typ bench signoff pending clean crossings
+.PHONY: setup build layout extract plot rules test logic flow model plots typ bench signoff pending clean crossings
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 # Install the packages that the project imports
 setup:
-	$(PYTHON) -m pip install --quiet numpy scipy pytest cocotb klayout
+	$(PYTHON) -m pip install --quiet numpy scipy pytest cocotb klayout matplotlib
 
 # Logic for the d_cosim decks
 build: build/cal_ctrl_cosim.vvp build/qro_top_nopull.sp
@@ -62,6 +62,21 @@ test:
 # Calibration logic alone, as signoff runs it
 logic:
 	$(PYTHON) -m benches.logic
+
+# Calibration logic through the stock OpenROAD flow, as signoff runs it
+# (work folders under build/flow/run)
+flow:
+	$(PYTHON) -m benches.flow
+
+# Model at one corner, for example make model CORNER=ss_hot
+model: build extract
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Datasheet plots in doc/ from the last signoff run of signoff/qro.toml, and
+# the logic bench's ring laws from its model runs
+plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/qro/spec --out doc
+	$(PYTHON) scripts/model_cases.py build/signoff/qro/spec/model
 
 # Main job at the typical corner: calibration on transistors with the logic
 typ: build extract

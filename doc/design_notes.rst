@@ -345,3 +345,52 @@ code-16 figure only to 0.510 V (``cell`` bench, ``signoff sim``), and any
 narrower load takes vbp_tuning_low at ss_hot (0.053 V now) below 0.05 V.
 The triode load's conductance follows the corner too closely for one width
 to hold the window; the rows stand in ``signoff/pending``.
+
+Model against the transistors
+-----------------------------
+
+The model fits f = f_ref (I / I_ref)^k to ring transients at codes 0, 16
+and 31, with each code's tail current from the DAC's operating points. The
+fit leaves 0.07% (typ) to 0.34% (ss_hot) between a transient and the law,
+and k reads 0.67 to 0.71 (``model`` bench through ``signoff sim`` at each
+corner). At the code where the transistors' calibration ended, the model
+is within 0.27% (ss_hot) and 0.42% (ss_cold) of the transistor frequency
+(``calibration`` bench through ``signoff sim``). A law fitted on the DAC's
+current rather than the tail's own current in the ring works because every
+cell's tail mirrors the vbn diode at a fixed ratio, so the ratio falls into
+f_ref.
+
+The model's quadrature spread comes from 12 mismatch copies of the buffer
+and of the delay cell in one run. At typ it gave 1.94 ps of delay sigma for
+a buffer and 0.64 ps for a cell, so 2.49 degrees of I/Q sigma from the
+buffers and 0.58 degrees from the cells (``model`` bench, ``signoff sim``
+at typ). The iq bench's split over its 20 samples gave 2.55 and 1.13
+degrees. The buffers' share agrees. The cells' share is half of what the
+ring shows, because a copy driven from a clean source leaves out the
+mismatch of the tail currents and loads, which in the ring also moves the
+swing and so the next cell's delay.
+
+Logic bench on the model's laws
+-------------------------------
+
+With the stand-in ring law replaced by the model's law at typ, scaled to
+put 2.5 GHz at code 15.6, the search from code 16 with start_step 15 ended
+at code 14, where the bench required a code within 1 of the start. Code 15
+gives 63.3 counts there, which reads 63 or 64 by the phase of div_clk, and
+``qro.search`` on the same law ends at 14 or 16 depending on the phase. The logic was right and the check was too tight for a law whose
+codes are not evenly spaced. The check now takes a code within 1 of the
+start or any final code that the model's search reaches at some phase, and
+every case is still held to the search with the bench's own edge timing.
+
+Setup margin of the counter
+---------------------------
+
+The flow closes div_clk at 0.89 ns (1.12 GHz, 20% above the ring's
+highest divided frequency, 3.72 GHz at ff_cold with code 31 and Vctrl at
+0.9 V, ``ring`` points through ``signoff sim``) with 15 ps of setup slack at
+the slow corner with the 5% derate (``flow`` bench). The limiting path runs
+from the window synchroniser's second flop through the counter's enable mux
+into each LFSR bit. Repair could not take it past the flow's own 50 ps
+margin; a core utilisation of 40% and strong clock-tree buffers gave the
+15 ps. A clock gate would take the enable out of the data path, but the
+platform lists the gating cell as don't-use.

@@ -56,7 +56,11 @@ README's results table.
      - high
      - Agreement is the model's frequency at the transistors' final code
        against the transistor frequency.
-     - Not covered yet: the model is not built, so ``agreement`` is pending.
+     - ``calibration`` bench at every corner: row ``agreement``, the
+       model's frequency at the code where the logic ended against the
+       transistor frequency, from the model's block simulations in the
+       same run. The unit test with the last count forced to 63 and to 64,
+       and the run with refclk's first edge shifted, are not built.
    * - R5
      - start_step 0 never finished and a 5-bit sum could wrap.
      - medium
@@ -105,7 +109,11 @@ README's results table.
      - low
      - OTA tail 160 uA. The model prints the bias-chain figure beside the
        specification's estimate.
-     - Not covered yet: the model and its .noise runs are not built.
+     - ``model`` bench at every corner prints the tail current's noise as
+       frequency modulation (``pn_bias_dbc``) and the sum beside the cell
+       estimate; the ``noise`` bench holds them to own rows. Neither
+       converts the OTA's noise on vbp into phase noise, so the case itself
+       is not covered.
    * - R11
      - A stalled ring counts 0 and walks the search upward.
      - medium
@@ -129,8 +137,10 @@ README's results table.
        specification's estimate. The DAC units now carry 20 uA each into a
        1.2 mA to 1.9 mA sum, well above the plan's 0.15 mA branch, but the
        iref reference diode is still unfiltered.
-     - Not covered yet: the model and its .noise runs of the bias chain are
-       not built. Listed in ``signoff/pending``.
+     - ``noise`` bench at every corner: own rows ``pn_bias_estimate``
+       (missed, listed in ``signoff/pending``) and ``pn_total_estimate``.
+       The ``model`` bench prints both beside the cell estimate at the
+       calibrated code.
    * - 3
      - Nothing requires Vctrl at 0.6 V during the search, so an unlocked CDR
        loop at 0.9 V calibrates the band to the wrong point.

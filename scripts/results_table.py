@@ -6,7 +6,8 @@ Prints a Markdown table: each row of the configuration with its limit, the
 figure at each corner (the worst sample's for mismatch rows), the netlist that
 the figure came from, and whether it is met at every corner. A row whose bench
 holds a drawn block reads "extracted core" (ring core, tail DAC and delay cell
-from their layouts, the other blocks schematic); "schematic" otherwise. A row
+from their layouts, the other blocks schematic); "schematic" otherwise, and
+"model", "routed logic" or "logic simulation" for those benches. A row
 with no value in the file is printed as "not run", never as met.
 """
 
@@ -31,10 +32,18 @@ def load_config(path):
     return rows, {b["name"]: b for b in benches}
 
 
+# Benches whose figures come from elsewhere than a transistor netlist
+LABELS = {"model": "model", "flow": "routed logic", "logic": "logic simulation"}
+FIGURE_LABELS = {"calibration.agreement_pct": "model against extracted core"}
+
+
 def netlist_of(bench):
     """'extracted core' if the bench holds a drawn block, else 'schematic'."""
+    if bench["name"] in LABELS:
+        return LABELS[bench["name"]]
     if "cell" in bench:
-        return "extracted core" if bench["cell"] in DRAWN else "schematic"
+        cells = bench["cell"] if isinstance(bench["cell"], list) else [bench["cell"]]
+        return "extracted core" if any(cell in DRAWN for cell in cells) else "schematic"
     if "deck" in bench:
         # an instance line whose subcircuit is a drawn block (qro_top holds the core)
         for line in Path(bench["deck"]).read_text().splitlines():
@@ -77,6 +86,9 @@ def main(argv):
             raise SystemExit(f"error: {argv[2]} has no row, where and value columns")
         for record in reader:
             corner = record["where"].split()[0]
+            # A figure measured once, such as the layout's area, goes under the first corner
+            if corner not in corners:
+                corner = corners[0]
             try:
                 values[record["row"]][corner].append(float(record["value"]))
             except ValueError:
@@ -85,7 +97,9 @@ def main(argv):
     print("|---|---|" + "---|" * len(corners) + "---|---|")
     for row in rows:
         bench = benches.get(row["figure"].split(".")[0])
-        if bench:
+        if row["figure"] in FIGURE_LABELS:
+            netlist = FIGURE_LABELS[row["figure"]]
+        elif bench:
             netlist = netlist_of(bench)
         elif row["figure"].endswith(("area_um2", "width_um", "height_um")):
             netlist = "layout"
