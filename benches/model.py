@@ -12,7 +12,7 @@ from qro.waveform import WaveformError, read_wrdata
 
 START_CODE = 16
 START_STEP = 8
-OFFSETS_HZ = tuple(10 ** (4 + 0.25 * step) for step in range(17))
+OFFSETS_HZ = tuple(10 ** (5 + 0.25 * step) for step in range(13))
 SETTLE_S = 24e-9
 
 
@@ -62,6 +62,11 @@ def main() -> int:
     f_cal = ring_hz(code)
     print(f"model: calibrated code {code}, {f_cal / 1e9:.4f} GHz", flush=True)
 
+    # Every phase of div_clk in the windows
+    finals = sorted(model.calibrate_every_phase(ring_hz, START_CODE, START_STEP))
+    worst_pct = max(model.error_pct(ring_hz(final)) for final in finals)
+    print(f"model: final codes over every window phase {finals}, worst error {worst_pct:.3f}%", flush=True)
+
     # Tuning at the calibrated code
     tuning = [[vctrl, ring_hz(code, vctrl)] for vctrl in blocks.VCTRL_SWEEP]
     write_table(folder / "tuning.csv", f"Frequency against Vctrl at code {code}, model, corner {corner}", ["vctrl_v", "f_hz"], tuning)
@@ -106,7 +111,8 @@ def main() -> int:
 
     spice.emit("code", code, ".0f")
     spice.emit("f_cal_ghz", f_cal / 1e9)
-    spice.emit("fcal_error_pct", model.error_pct(f_cal))
+    spice.emit("fcal_error_pct", worst_pct)
+    spice.emit("fcal_error_phase0_pct", model.error_pct(f_cal))
     spice.emit("exponent", law.k)
     spice.emit("fit_residual_pct", law.residual_pct)
     spice.emit("band_bottom_pct", 100 * (model.F0_HZ - ring_hz(0)) / model.F0_HZ)

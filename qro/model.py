@@ -113,6 +113,34 @@ def calibrate(ring_hz, start_code: int = 16, start_step: int = 8, phase: float =
     return search.binary_search(search.counter(ring_hz, phase), start_code, start_step)
 
 
+# The count of a window is floor(n + phase), so a late phase reads one more count.
+LATE_PHASE = 1 - 1e-9
+
+
+def search_steps(start_step: int) -> int:
+    """Number of counts that a search from start_step takes."""
+    count, step = 1, start_step
+    while step > 1:
+        step = search.next_step(step)
+        count += 1
+    return count
+
+
+def calibrate_every_phase(ring_hz, start_code: int = 16, start_step: int = 8) -> set[int]:
+    """Every final code of the search, with each window opening early or late in a div_clk period."""
+    finals = set()
+    for pattern in range(2 ** search_steps(start_step)):
+        windows = iter(range(search_steps(start_step)))
+
+        # Take each window early or late
+        def count(code: int) -> int:
+            late = pattern >> next(windows) & 1
+            return search.ideal_count(ring_hz(code), LATE_PHASE if late else 0.0)
+
+        finals.add(search.binary_search(count, start_code, start_step)[0])
+    return finals
+
+
 def error_pct(f_hz: float, target_hz: float = F0_HZ) -> float:
     return 100 * abs(f_hz - target_hz) / target_hz
 

@@ -145,6 +145,7 @@ def iq_plot(spec: Path, out: Path) -> None:
     axes.bar([number for number, _ in samples], [value for _, value in samples], color="tab:blue", label="iq bench, extracted core")
     axes.axhline(3.0, color="red", linewidth=1, label="limit 3 deg")
     axes.axhline(3 * sigma, color="black", linestyle="--", linewidth=1, label=f"model 3 sigma {3 * sigma:.2f} deg")
+    axes.set_xticks([number for number, _ in samples])
     axes.set_xlabel("mismatch sample at typ")
     axes.set_ylabel("|I/Q error| (deg)")
     axes.set_title("I/Q error over the mismatch samples", fontsize=9)

@@ -187,3 +187,10 @@ def test_mismatch_header_without_libraries_fails(tmp_path):
     header.write_text(".temp 27\n")
     with pytest.raises(spice.SetupError):
         spice.mismatch_header(header, tmp_path)
+
+
+def test_search_over_every_window_phase():
+    # 63.5 counts read 63 early in a div_clk period and 64 late, so one step of 1 from 16 ends at 17 or 15
+    finals = model.calibrate_every_phase(lambda code: 2.5e9 * 63.5 / 64, start_code=16, start_step=1)
+    assert finals == {15, 17}
+    assert model.search_steps(8) == 4 and model.search_steps(15) == 5 and model.search_steps(0) == 1

@@ -15,7 +15,8 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 
-from qro.search import CODE_MAX, STEP_MAX, TARGET_COUNT, binary_search, counter, ideal_count, next_step
+from qro.model import calibrate_every_phase, search_steps
+from qro.search import CODE_MAX, STEP_MAX, TARGET_COUNT, binary_search, counter
 
 REF_PS = 6400
 DIVIDE = 4
@@ -126,14 +127,6 @@ def center_for(counts: float, code: int) -> float:
     """Center of the stand-in law that gives `counts` at `code`."""
     units = 37 + code + 0.2 * 57
     return units * TARGET_COUNT / counts - (units - code)
-
-
-def steps_of(start_step: int) -> int:
-    count, step = 1, start_step
-    while step > 1:
-        step = next_step(step)
-        count += 1
-    return count
 
 
 def reach(start_step: int) -> float:
@@ -249,27 +242,6 @@ class Checks:
         return ok
 
 
-# Model search
-
-# The count of a window is floor(n + phase), so a late phase reads one more count.
-LATE_PHASE = 1 - 1e-9
-
-
-def model_finals(law: Law, start_code: int, start_step: int) -> set[int]:
-    """Every final code of the model's search, with each window opening at any phase."""
-    finals = set()
-    for pattern in range(2 ** steps_of(start_step)):
-        windows = iter(range(STEP_MAX))
-
-        # Take each window early or late
-        def count(code: int) -> int:
-            late = pattern >> next(windows) & 1
-            return ideal_count(law(code), LATE_PHASE if late else 0.0)
-
-        finals.add(binary_search(count, start_code, start_step)[0])
-    return finals
-
-
 # Stimulus
 
 @dataclass
@@ -362,7 +334,7 @@ async def run_case(dut, checks: Checks, case: Case) -> dict:
     dut.rst_n.value = 1
 
     # Wait for cal_done within its bound, then a few cycles more
-    bound = window_edges(steps_of(case.start_step))[2]
+    bound = window_edges(search_steps(case.start_step))[2]
     await First(RisingEdge(dut.cal_done), Timer(origin + REF_PS * (bound + 4) - now_ps(), "ps"))
     for _ in range(3):
         await RisingEdge(dut.refclk)
@@ -421,7 +393,7 @@ async def run_case(dut, checks: Checks, case: Case) -> dict:
     # Allow a farther final only where the model's own search ends there, because a count
     # within a phase of 64 on the way decides the side.
     if case.near_code is not None:
-        finals = model_finals(case.law, case.start_code, case.start_step)
+        finals = calibrate_every_phase(case.law, case.start_code, case.start_step)
         near = final is not None and (abs(final - case.near_code) <= 1 or final in finals)
         checks.record(name, "near_start", near,
                       f"code {final}, start {case.near_code}, model finals over phases {sorted(finals)}")
@@ -490,7 +462,7 @@ async def corner_laws(dut):
     for case in cases:
         final, search = results[case.name]["final"], results[case.name]["search"]
         model_final = binary_search(counter(case.law, case.phase), case.start_code, case.start_step)[0]
-        finals = model_finals(case.law, case.start_code, case.start_step)
+        finals = calibrate_every_phase(case.law, case.start_code, case.start_step)
         if len(finals) == 1:
             ok = final == model_final
         else:

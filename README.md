@@ -9,7 +9,25 @@ reference at power-up. The CDR loop tunes the ring through Vctrl.
 
 The circuits are hand-written SPICE on the kit's sg13_lv devices, rsil and
 cap_cmim. The calibration logic is synthesisable SystemVerilog, and the
-measurement code is Python.
+model and the measurement code are Python. `doc/datasheet.rst` is the user
+guide, with the results over the corners and their plots.
+
+## Model
+
+`qro/model.py` holds the model's equations, one function each: the tail
+current I_T(code, Vctrl) = I_DAC(code) + ΔI_V(Vctrl), the ring law
+f = f_ref (I_T / I_ref)^k, the calibration search with the logic's own
+arithmetic (`qro/search.py`), the phase-noise estimate
+L(fm) = Sv / (2 pi^2 A^2) (f0 / fm)^2 and the bias chain's FM term, and the
+I/Q error's systematic part and spread. The `model` bench
+(`benches/model.py`) takes every parameter from block simulations that it
+runs itself at the corner (`qro/blocks.py`): the DAC's operating points
+over its 32 codes and over Vctrl, ring transients at codes 0, 16 and 31,
+.noise of one delay cell and of a tail copy at the calibrated code, and 12
+mismatch copies of the buffer and of the delay cell. Phase-noise figures are
+estimates from .noise. The `calibration` bench runs the same DAC and ring
+simulations to give the model's frequency at the code where the
+transistors' calibration ended (row `agreement`).
 
 ## Block diagram
 
@@ -150,6 +168,13 @@ phase extractor's must-fail cases):
 
     make test
 
+`make model CORNER=ss_hot` runs the model at one corner, and `make flow`
+takes cal_ctrl through the stock OpenROAD flow (`flow/`, work folders under
+`build/flow/run`) and prints its slack, violations and power. `make plots`
+draws the datasheet's plots into `doc/` from the last `signoff run` of
+`signoff/qro.toml`, and writes the logic bench's ring laws
+(`tests/cases/model_ring_law.csv`) from that run's model benches.
+
 `make layout` draws the ring core and the tail DAC into `build/layout/` with
 `$PYTHON_EXE` (KLayout's Python), and `make extract` extracts them with
 `signoff extract` and folds each group of equal parallel fingers into one
@@ -163,8 +188,10 @@ CORNER=ss_hot` runs one bench at one corner. `make crossings` runs each
 block's shortest bench at the specification's crossings (outside CI; results
 in `doc/crossings.rst`). CI (`.ci/run`) installs what it uses, runs
 `make test`, draws and extracts the core, runs the own rule measure, then
-`signoff run` on every configuration in `signoff/` (qro, ring_core,
-tail_dac) with each one's minutes, and prints `signoff/pending`.
+`signoff run` on every configuration in `signoff/` (qro, ring_core and
+tail_dac side by side) with each one's minutes and each bench's, and prints
+`signoff/pending`. The packages that it installs are numpy, scipy, pytest,
+cocotb, klayout and matplotlib, from PyPI.
 
 ## Sign-off
 
@@ -182,10 +209,11 @@ signoff reports SIGNOFF OPEN.
 |---|---|
 | `circuits/` | one block a file: dcell, replica_bias, tail_dac, ring_core, div4, div4_dummy, cml2cmos, qro_top |
 | `rtl/` | cal_ctrl and its d_cosim wrapper |
-| `benches/` | ngspice decks and the command benches (tuning, calibration, logic) |
-| `qro/` | Python package: binary search, ngspice runner, waveform reader, zero-crossing phase extractor, whole-circuit runs |
+| `benches/` | ngspice decks and the command benches (model, tuning, calibration, logic, flow) |
+| `qro/` | Python package: the model and its block simulations, binary search, ngspice runner, waveform reader, zero-crossing phase extractor, whole-circuit runs |
+| `flow/` | OpenROAD flow configuration and constraints for cal_ctrl |
 | `tests/` | pytest tests, the cocotb bench, the Icarus reset bench, and test inputs in `tests/cases/` |
 | `layout/` | the KLayout script that draws the ring core and the tail DAC, the finger-folding of the extracted netlists, the own rule measure (LU.b and wide-line spacing) and the layout picture |
-| `scripts/` | logic bench and reset-test runners, bench times, the results table |
+| `scripts/` | logic bench and reset-test runners, the logic bench's ring-law table, bench times, the results table, the datasheet's plots |
 | `signoff/` | sign-off configurations (qro, ring_core, tail_dac), locked limits and the pending list; `signoff/extract/` for `make extract`, `signoff/crossings/` for `make crossings` |
-| `doc/` | design review table, design notes, crossings, the core's layout picture |
+| `doc/` | datasheet and its plots, design review table, design notes, crossings, the core's layout picture |
