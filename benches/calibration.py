@@ -142,7 +142,7 @@ def main() -> int:
     points = {code: frequencies.get(code) or ring.point(code, model.VCTRL_CAL).f_hz for code in blocks.LAW_CODES}
     law = model.fit_ring_law([sweep.current[code] for code in points], list(points.values()))
     f_model = model.frequency(round(code_final), model.VCTRL_CAL, sweep.current, sweep.tuning, law)
-    agreement = 100 * abs(f_model - f_ghz * 1e9) / (f_ghz * 1e9)
+    agreement = model.agreement_pct(f_model, f_ghz * 1e9)
     print(
         f"calibration: code {code_final:.0f}, transistors {f_ghz:.4f} GHz, model {f_model / 1e9:.4f} GHz "
         f"(fit residual {law.residual_pct:.2f}%)",

@@ -123,7 +123,10 @@ where I_DAC is the tail current of each code at Vctrl 0.6 V from the DAC's
 operating points, ΔI_V the change that Vctrl makes to it, and f_ref, I_ref
 and k a fit to ring transients at codes 0, 16 and 31. k lies between 0.67
 and 0.71 over the corners, and the fit leaves at most 0.4% between a transient
-and the law.
+and the law. The model runs cal_ctrl's search on this law with the logic's
+own counts, from code 16 and step 8, once with each window opening early and
+once late in a div_clk period, and ``model_fcal`` is the worst final error of
+those searches.
 
 .. image:: frequency_vs_code.png
    :alt: Frequency against code at each corner

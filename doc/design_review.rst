@@ -59,8 +59,10 @@ README's results table.
      - ``calibration`` bench at every corner: row ``agreement``, the
        model's frequency at the code where the logic ended against the
        transistor frequency, from the model's block simulations in the
-       same run. The unit test with the last count forced to 63 and to 64,
-       and the run with refclk's first edge shifted, are not built.
+       same run. ``tests/test_model.py`` holds a last count of 63.5 that
+       reads 63 or 64 by phase, so the two searches end two codes apart,
+       and compares at the transistors' code. The run with refclk's first
+       edge shifted is not built.
    * - R5
      - start_step 0 never finished and a 5-bit sum could wrap.
      - medium

@@ -145,6 +145,13 @@ def error_pct(f_hz: float, target_hz: float = F0_HZ) -> float:
     return 100 * abs(f_hz - target_hz) / target_hz
 
 
+def agreement_pct(f_model_hz: float, f_transistor_hz: float) -> float:
+    """Model against transistor frequency at the code where the transistors' search ended."""
+    if not f_model_hz > 0 or not f_transistor_hz > 0:
+        raise ModelError(f"frequencies {f_model_hz} and {f_transistor_hz} Hz must be positive")
+    return 100 * abs(f_model_hz - f_transistor_hz) / f_transistor_hz
+
+
 # Phase noise
 
 def cell_phase_noise(sv: float, amplitude: float, f0: float = F0_HZ, fm: float = FM_HZ) -> float:

@@ -71,6 +71,15 @@ def save(figure, path: Path) -> None:
     print(f"plots: wrote {path}", flush=True)
 
 
+def finish_frequency(axes, xlabel: str, title: str) -> None:
+    axes.axhline(2.5, color="black", linewidth=0.8)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+
+
 def frequency_plot(spec: Path, out: Path) -> None:
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     for corner in CORNERS:
@@ -78,13 +87,8 @@ def frequency_plot(spec: Path, out: Path) -> None:
         axes.plot(law["code"], [f / 1e9 for f in law["f_hz"]], color=COLORS[corner], label=f"{corner} model")
         points = [(code, f) for code, vctrl, f in ring_points(spec / "model" / corner / "command.log") if vctrl == 0.6]
         axes.plot([code for code, _ in points], [f for _, f in points], "o", color=COLORS[corner], markersize=5)
-    axes.axhline(2.5, color="black", linewidth=0.8)
     axes.axhspan(2.375, 2.625, color="grey", alpha=0.15)
-    axes.set_xlabel("DAC code")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Frequency against code at Vctrl 0.6 V (lines model, dots extracted core)", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+    finish_frequency(axes, "DAC code", "Frequency against code at Vctrl 0.6 V (lines model, dots extracted core)")
     save(figure, out / "frequency_vs_code.png")
 
 
@@ -99,12 +103,7 @@ def tuning_plot(spec: Path, out: Path) -> None:
             calibrated = int(figures(log)["code"])
             points = [(vctrl, f) for point_code, vctrl, f in ring_points(log) if point_code == calibrated]
             axes.plot([v for v, _ in points], [f for _, f in points], "o", color=COLORS[corner], markersize=5)
-    axes.axhline(2.5, color="black", linewidth=0.8)
-    axes.set_xlabel("Vctrl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Tuning at the calibrated code (lines model, dots extracted core)", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+    finish_frequency(axes, "Vctrl (V)", "Tuning at the calibrated code (lines model, dots extracted core)")
     save(figure, out / "tuning.png")
 
 

@@ -194,3 +194,16 @@ def test_search_over_every_window_phase():
     finals = model.calibrate_every_phase(lambda code: 2.5e9 * 63.5 / 64, start_code=16, start_step=1)
     assert finals == {15, 17}
     assert model.search_steps(8) == 4 and model.search_steps(15) == 5 and model.search_steps(0) == 1
+
+
+def test_agreement_at_the_transistors_final_code():
+    # The last count at code 15 is 63.5: the transistors read 64 and end at 14, while the
+    # model, reading 63, would end at 16. Agreement compares both at code 14 all the same.
+    law = linear_law(15.78125, slope=0.01)
+    transistor_final, model_final = 14, 16
+    assert model.calibrate(law, start_code=15, start_step=1, phase=0.0)[0] == model_final
+    assert model.calibrate(law, start_code=15, start_step=1, phase=1 - 1e-9)[0] == transistor_final
+    f_transistor = law(transistor_final) * 1.004
+    assert model.agreement_pct(law(transistor_final), f_transistor) == pytest.approx(0.398, abs=0.001)
+    with pytest.raises(model.ModelError):
+        model.agreement_pct(0.0, f_transistor)
