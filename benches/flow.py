@@ -12,7 +12,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
-WORK = ROOT / "build" / "flow" / "run"
+# signoff runs the bench once for each corner that a row names, side by side,
+# so each run works in its own run folder.
+WORK = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow" / "run"
 DESIGN_PATH = Path("ihp-sg13g2") / "cal_ctrl" / "base"
 CORNERS = ("slow", "fast")
 
@@ -103,7 +105,7 @@ def read_violations(text: str) -> int:
 
 def read_text(path: Path) -> str:
     if not path.is_file():
-        raise ReportError(f"{path.relative_to(ROOT)} is missing")
+        raise ReportError(f"{path} is missing")
     return path.read_text(errors="replace")
 
 
@@ -121,7 +123,7 @@ def run_flow(flow_home: Path) -> int:
         "make", "-f", str(flow_home / "Makefile"),
         f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
     ]
-    print(f"flow: running {' '.join(command)} in {WORK.relative_to(ROOT)}", flush=True)
+    print(f"flow: running {' '.join(command)} in {WORK}", flush=True)
 
     # Stream make's output to a log and name each stage as it starts
     stages = (
@@ -160,7 +162,7 @@ def main() -> int:
     minutes = (time.monotonic() - started) / 60
     if status != 0:
         print(f"flow: make exited with {status} after {minutes:.1f} min, see "
-              f"{(WORK / 'flow.log').relative_to(ROOT)}", file=sys.stderr, flush=True)
+              f"{WORK / 'flow.log'}", file=sys.stderr, flush=True)
         return 1
     print(f"flow: finished in {minutes:.1f} min", flush=True)
 

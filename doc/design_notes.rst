@@ -394,3 +394,34 @@ into each LFSR bit. Repair could not take it past the flow's own 50 ps
 margin; a core utilisation of 40% and strong clock-tree buffers gave the
 15 ps. A clock gate would take the enable out of the data path, but the
 platform lists the gating cell as don't-use.
+
+Flow bench run at every corner
+------------------------------
+
+The first CI run with the ``flow`` bench failed its flow rows: signoff
+started the bench at all four corners side by side, because the stretch row
+logic_power names no corner, and the four runs shared one work folder, so
+three of them broke. The bench now works in its own run folder, and the
+flow runs four times (about 1.5 minutes each on two cores).
+
+CI time
+-------
+
+With the model, its planted fault and the flow added, the whole of CI on a
+clean clone took 42 minutes (``qro`` 42, ``ring_core`` 9 and ``tail_dac`` 5
+beside it) while another simulation job of about three cores shared the
+machine, against 26 minutes before. Under that load a ring transient took
+up to 180 s against 40 s alone, and the calibration transient at ff_cold
+17.6 minutes. The sum of the benches' minutes rose from 168 to 283. The
+30-minute aim was not met in that run.
+
+I/Q buffer, first attempt
+-------------------------
+
+The I and Q buffers' bias inputs were joined into one node fed by both
+mirror devices, so that the mismatch of the two PMOS bias devices is common
+to both buffers. Over the iq bench's 20 samples at typ the signed I/Q error
+fell to 1.92 degrees sigma (from about 2.8), worst 4.11 degrees, three
+samples above 3 degrees (``signoff sim`` of ``iq``, 20 samples, in a scratch
+copy). Not taken into the design in this landing: the row is still missed,
+and the change was not run through the other benches.

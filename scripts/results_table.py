@@ -1,8 +1,8 @@
 """The README's results table, from one signoff run's values.csv.
 
-    python3 scripts/results_table.py signoff/qro.toml build/signoff/qro/spec/values.csv [CORNER,...]
+    python3 scripts/results_table.py signoff/qro.toml build/signoff/qro/spec/values.csv [CORNER,...] [--rst]
 
-Prints a Markdown table: each row of the configuration with its limit, the
+Prints a Markdown table (an RST csv-table with --rst): each row of the configuration with its limit, the
 figure at each corner (the worst sample's for mismatch rows), the netlist that
 the figure came from, and whether it is met at every corner. A row whose bench
 holds a drawn block reads "extracted core" (ring core, tail DAC and delay cell
@@ -74,7 +74,17 @@ def meets(value, row):
     return row.get("min", float("-inf")) <= value <= row.get("max", float("inf"))
 
 
+def print_row(cells, rst):
+    """One table line, Markdown or a line of an RST csv-table."""
+    if rst:
+        print("   " + ", ".join('"' + cell.replace('"', "'") + '"' for cell in cells))
+    else:
+        print("| " + " | ".join(cells) + " |")
+
+
 def main(argv):
+    rst = "--rst" in argv
+    argv = [word for word in argv if word != "--rst"]
     if len(argv) not in (3, 4):
         raise SystemExit(__doc__)
     corners = tuple(argv[3].split(",")) if len(argv) == 4 else CORNERS
@@ -93,8 +103,14 @@ def main(argv):
                 values[record["row"]][corner].append(float(record["value"]))
             except ValueError:
                 raise SystemExit(f"error: unreadable value {record['value']!r} of row {record['row']}")
-    print("| Row | Limit | " + " | ".join(corners) + " | Netlist | Status |")
-    print("|---|---|" + "---|" * len(corners) + "---|---|")
+    header = ["Row", "Limit", *corners, "Netlist", "Status"]
+    if rst:
+        print(".. csv-table::")
+        print("   :header: " + ", ".join(f'"{name}"' for name in header))
+        print()
+    else:
+        print_row(header, rst)
+        print("|---|---|" + "---|" * len(corners) + "---|---|")
     for row in rows:
         bench = benches.get(row["figure"].split(".")[0])
         if row["figure"] in FIGURE_LABELS:
@@ -127,7 +143,7 @@ def main(argv):
             verdict = "missed at " + ", ".join(missed)
         if row.get("stretch"):
             verdict += " (stretch)"
-        print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} | {verdict} |")
+        print_row([row["name"], limit_text(row), *cells, netlist, verdict], rst)
 
 
 if __name__ == "__main__":
