@@ -413,7 +413,14 @@ beside it) while another simulation job of about three cores shared the
 machine, against 26 minutes before. Under that load a ring transient took
 up to 180 s against 40 s alone, and the calibration transient at ff_cold
 17.6 minutes. The sum of the benches' minutes rose from 168 to 283. The
-30-minute aim was not met in that run.
+30-minute aim was not met in that run. The next clean-clone run, with the
+flow in its own run folders and the same job beside it, took 44 minutes
+(``qro`` 44, ``ring_core`` 7, ``tail_dac`` 3): every configuration gave its
+verdict (qro and ring_core open, tail_dac passed, the four planted faults
+caught), but ``.ci/run`` exited 1 because the bench-time listing took the
+flow's own work folder for a run folder. The listing now reads run folders
+only, which was checked on that run's output; the whole of CI was not run
+again after that change.
 
 I/Q buffer, first attempt
 -------------------------

@@ -30,7 +30,8 @@ def main(arguments: list[str]) -> int:
     # Print one line for each run folder: bench, corner and any sample below it
     rows = 0
     seen: set[Path] = set()
-    for log in sorted(spec.rglob("*.log")):
+    # Run folders lie at spec/BENCH/RUN; a bench's own work folders below them are not runs
+    for log in sorted(spec.glob("*/*/*.log")):
         folder = log.parent
         if folder in seen:
             continue
