@@ -140,7 +140,7 @@ def main() -> int:
     print("calibration: model from block simulations at this corner", flush=True)
     sweep = blocks.dac_sweep(folder)
     points = {code: frequencies.get(code) or ring.point(code, model.VCTRL_CAL).f_hz for code in blocks.LAW_CODES}
-    law = model.fit_ring_law([sweep.current[code] for code in points], list(points.values()))
+    law = blocks.ring_law(sweep, points)
     f_model = model.frequency(round(code_final), model.VCTRL_CAL, sweep.current, sweep.tuning, law)
     agreement = model.agreement_pct(f_model, f_ghz * 1e9)
     print(
@@ -153,7 +153,7 @@ def main() -> int:
     spice.emit("code_final", code_final, ".0f")
     spice.emit("done_ns", done_ns)
     spice.emit("f_ghz", f_ghz)
-    spice.emit("fcal_error_pct", 100 * abs(f_ghz * 1e9 - ring.TARGET_HZ) / ring.TARGET_HZ)
+    spice.emit("fcal_error_pct", model.error_pct(f_ghz * 1e9))
     spice.emit("iq_error_deg", abs(iq.error_deg))
     spice.emit("f_model_ghz", f_model / 1e9)
     spice.emit("agreement_pct", agreement)

@@ -28,6 +28,7 @@ xc3 a3 b3 a3 b3 vbn vbp vcell 0 dcell
 xc4 a4 b4 a4 b4 vbn vbp vcell 0 dcell
 
 .control
+* Each code's and each Vctrl point's current is also echoed, for the model
 let current = vector(32)
 let code = 0
 
@@ -50,6 +51,9 @@ while code < 32
   reset
   op
   let const.current[const.code] = -i(vcell) / 4
+  let here = const.code
+  let tail = -i(vcell) / 4
+  echo "dac_point $&here $&tail"
   let const.code = const.code + 1
 end
 
@@ -79,6 +83,9 @@ while point < 13
   reset
   op
   let const.tune[const.point] = -i(vcell) / 4
+  let here = 0.3 + 0.05 * const.point
+  let tail = -i(vcell) / 4
+  echo "vtoi_point $&here $&tail"
   let const.point = const.point + 1
 end
 setplot const

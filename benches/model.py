@@ -43,7 +43,7 @@ def main() -> int:
         code: ring.point(code, model.VCTRL_CAL, waveforms="ring_iq.txt" if code == START_CODE else "")
         for code in blocks.LAW_CODES
     }
-    law = blocks.ring_law(sweep, points)
+    law = blocks.ring_law(sweep, {code: item.f_hz for code, item in points.items()})
 
     def ring_hz(code: int, vctrl: float = model.VCTRL_CAL) -> float:
         return model.frequency(code, vctrl, sweep.current, sweep.tuning, law)

@@ -33,64 +33,9 @@ CODE_BITS = """
   alterparam b4 = $&rest
 """
 
-# DAC and V-to-I at their operating points
-# The four cells sit at balance with outputs tied to inputs, so each tail
-# works at its drain voltage in the ring, and they have their own supply,
-# whose current is the tail current.
-DAC_DECK = """
-vdd vdd 0 {vdd}
-vcell vcell 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
-
-.param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 vc = 0.6
-iref iref 0 50u
-iib vdd ib 50u
-vctl vctrl 0 {vc}
-vd0 d0 0 {b0 * vdd}
-vd1 d1 0 {b1 * vdd}
-vd2 d2 0 {b2 * vdd}
-vd3 d3 0 {b3 * vdd}
-vd4 d4 0 {b4 * vdd}
-xdac vbn iref vctrl vmid en enb 0 d0 d1 d2 d3 d4 vdd 0 tail_dac
-xrep vbp vbn vmid ib en enb vdd 0 replica_bias
-
-xc1 a1 b1 a1 b1 vbn vbp vcell 0 dcell
-xc2 a2 b2 a2 b2 vbn vbp vcell 0 dcell
-xc3 a3 b3 a3 b3 vbn vbp vcell 0 dcell
-xc4 a4 b4 a4 b4 vbn vbp vcell 0 dcell
-
-.control
-* Loop variables live in the constants plot, which every op leaves visible.
-let code = 0
-while const.code < 32
-CODE_BITS
-  reset
-  op
-  let tail = -i(vcell) / 4
-  let here = const.code
-  echo "dac_point $&here $&tail"
-  let const.code = const.code + 1
-end
-
-setplot const
-let code = 16
-CODE_BITS
-let point = 0
-let level = 0
-while const.point < POINTS
-  let const.level = VSTART + VSTEP * const.point
-  let here = const.level
-  alterparam vc = $&here
-  reset
-  op
-  let tail = -i(vcell) / 4
-  let here = const.level
-  echo "vtoi_point $&here $&tail"
-  let const.point = const.point + 1
-end
-.endc
-"""
+# The dac bench's own deck, which echoes each code's and each Vctrl point's
+# tail current with the four cells at balance
+DAC_DECK = ring.ROOT / "benches" / "dac.sp"
 
 # Delay cell and bias chain noise at one code
 # The chip's bias generator is an ideal, noiseless 50 uA, so every source in
@@ -196,12 +141,10 @@ def _points(log: Path, tag: str) -> list[tuple[float, float]]:
 
 def dac_sweep(folder: Path) -> DacSweep:
     """Tail current of each code at Vctrl 0.6 V, and against Vctrl at code 16."""
-    body = (
-        DAC_DECK.replace("CODE_BITS\n", CODE_BITS)
-        .replace("POINTS", str(len(VCTRL_SWEEP)))
-        .replace("VSTART", str(VCTRL_SWEEP[0]))
-        .replace("VSTEP", "0.05")
-    )
+    if not DAC_DECK.is_file():
+        raise spice.SetupError(f"{DAC_DECK} not found")
+    lines = DAC_DECK.read_text().splitlines()
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     spice.run("model_dac", body)
     log = folder / "model_dac.log"
 
@@ -214,6 +157,8 @@ def dac_sweep(folder: Path) -> DacSweep:
     if len(sweep) != len(VCTRL_SWEEP):
         raise spice.SimulationError(f"{log}: expected {len(VCTRL_SWEEP)} Vctrl points, got {len(sweep)}")
     vctrl = np.array([level for level, _ in sweep])
+    if not np.allclose(vctrl, VCTRL_SWEEP, atol=1e-6):
+        raise spice.SimulationError(f"{log}: Vctrl points {vctrl.tolist()}, expected {list(VCTRL_SWEEP)}")
     tail = np.array([value for _, value in sweep])
     print(
         f"model: DAC tail current {current[0] * 1e6:.1f} uA at code 0 to {current[-1] * 1e6:.1f} uA at code 31, "
@@ -223,10 +168,10 @@ def dac_sweep(folder: Path) -> DacSweep:
     return DacSweep(current, model.tuning_from_sweep(vctrl, tail))
 
 
-def ring_law(sweep: DacSweep, points: dict[int, ring.RingPoint]) -> model.RingLaw:
+def ring_law(sweep: DacSweep, frequencies: dict[int, float]) -> model.RingLaw:
     """Ring frequency against tail current, fitted to ring transients at several codes."""
-    codes = sorted(points)
-    law = model.fit_ring_law([sweep.current[code] for code in codes], [points[code].f_hz for code in codes])
+    codes = sorted(frequencies)
+    law = model.fit_ring_law([sweep.current[code] for code in codes], [frequencies[code] for code in codes])
     print(
         f"model: ring law f = {law.f_ref / 1e9:.4f} GHz (I / {law.i_ref * 1e6:.1f} uA)^{law.k:.3f} "
         f"from codes {', '.join(map(str, codes))}, residual {law.residual_pct:.2f}%",
@@ -267,6 +212,7 @@ class Spread(NamedTuple):
 
 def spread_deck(f_hz: float, amplitude: float, common: float, vbn: float, vbp: float) -> str:
     lines = [
+        ring.kit_cells("sg13g2_inv_4"),
         "vdd vdd 0 {vdd}",
         "vdl vdl 0 {vdd}",
         "venb enb 0 0",
