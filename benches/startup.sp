@@ -57,7 +57,11 @@ cld div_clk 0 5f
 
 .control
 save v(vdd) v(en) v(xdut.r4p) v(xdut.r4n) v(clk_i) v(div_clk) i(vdd)
-tran 4p 80n uic
+
+* run from power-up
+* A 10 ps step limit resolves the envelope and the power that this bench
+* reads, and lets the 50 ns before en go by in long steps.
+tran 10p 80n uic
 let vd = v(xdut.r4p) - v(xdut.r4n)
 meas tran vsupply avg v(vdd) from=70n to=80n
 let vh = vsupply / 2
@@ -86,7 +90,7 @@ print t_start_ns v_final f_ghz div_ghz power_startup_mw
 * code 0
 alterparam msb = 0
 reset
-tran 4p 80n uic
+tran 10p 80n uic
 meas tran vsupply avg v(vdd) from=70n to=80n
 let vh = vsupply / 2
 let vd = v(xdut.r4p) - v(xdut.r4n)
@@ -101,7 +105,7 @@ print t_start_code0_ns
 alterparam msb = 1
 alterparam lsbs = 1
 reset
-tran 4p 80n uic
+tran 10p 80n uic
 meas tran vsupply avg v(vdd) from=70n to=80n
 let vh = vsupply / 2
 let vd = v(xdut.r4p) - v(xdut.r4n)
@@ -116,7 +120,7 @@ print t_start_code31_ns
 alterparam lsbs = 0
 alterparam vbp_high = 1
 reset
-tran 4p 80n uic
+tran 10p 80n uic
 meas tran vsupply avg v(vdd) from=70n to=80n
 let vh = vsupply / 2
 let vd = v(xdut.r4p) - v(xdut.r4n)
@@ -132,7 +136,7 @@ print t_start_vbp_high_ns
 alterparam vbp_high = 0
 alterparam ramp = 0
 reset
-tran 4p 80n
+tran 10p 80n
 meas tran vsupply avg v(vdd) from=70n to=80n
 meas tran idd avg i(vdd) from=70n to=80n
 let power_mw = -idd * vsupply * 1e3
