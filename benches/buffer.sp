@@ -17,9 +17,10 @@ venb enbs 0 pulse({vdd} 0 2n 30p 30p 100n 200n)
 renb enbs enb 2k
 
 * ring tap
-* 2.5 GHz, common mode vdd - 0.18 V, 0.36 V peak to peak a side, 220 ohm
-vsp sp 0 sin({vdd-0.18} 0.18 2.5g 0 0 0)
-vsn sn 0 sin({vdd-0.18} 0.18 2.5g 0 0 180)
+* 2.5 GHz, common mode vdd - 0.18 V, 220 ohm. 0.1 V peak a side gives the
+* 0.2 V differential peak of the ring's taps (0.18 V to 0.21 V at code 16).
+vsp sp 0 sin({vdd-0.18} 0.1 2.5g 0 0 0)
+vsn sn 0 sin({vdd-0.18} 0.1 2.5g 0 0 180)
 rsp sp inp 220
 rsn sn inn 220
 
