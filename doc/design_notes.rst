@@ -132,7 +132,11 @@ The ring does not switch fully. Its taps swing about 0.2 V peak to peak a side
 (differential peak 0.18 V to 0.22 V over the corners, ``startup`` bench), not
 the 0.36 V of a full Vsw that the buffer bench first used. The buffer was
 also run from 0.2 V peak to peak. The smaller swing also costs about 3.5 dB of
-phase noise against the plan's A = 0.3 V.
+phase noise against the plan's A = 0.3 V. The ``buffer`` bench itself still
+drove 0.18 V peak a side until the second I/Q buffer attempt below. It now
+drives 0.1 V peak a side. With the buffer of that time this gave a duty
+cycle of 54.2% at typ, 53.0% at ss_cold, 55.3% at ff_cold and 51.5% at
+ss_hot (``signoff sim`` of ``buffer`` at each corner).
 
 Slow settling at ss_hot
 -----------------------
@@ -312,7 +316,8 @@ in the first stage, and four times that would take the analog power from
 taps' load (43.5 fF now) but not the current. The ring's own share alone
 reaches 2.71 degrees in 20 samples. Meeting the row needs a buffer whose
 matching does not cost class-A current, which is not designed yet;
-iq_error_mismatch stays in ``signoff/pending``.
+iq_error_mismatch stays in ``signoff/pending``. The second attempt below
+redesigned the buffer along these lines.
 
 Bias-chain noise
 ----------------
@@ -422,6 +427,48 @@ flow's own work folder for a run folder. The listing now reads run folders
 only, which was checked on that run's output; the whole of CI was not run
 again after that change.
 
+In that loaded run the benches' minutes summed to 295: calibration 72,
+startup 44, tuning 35, replica_step 28, model 27, dac 24, iq 20, noise 13,
+ring 12.5, startup_nopull 9, flow 5.4 and div4 4.3. On an idle machine the
+model at ss_hot took about 3 minutes and the calibration at ss_hot 8.6
+minutes (search 1.9, the whole-circuit transient 5.5, the model's part 1.3).
+Three cuts were then timed with ``signoff sim`` at typ, one bench at a time:
+
+* The ``dac`` bench altered its code and Vctrl sources in place instead of
+  loading the netlist again for each point. Its run at typ fell from 11.8 s
+  to 5.7 s with the same figures. Over the mismatch samples at ss_cold it
+  did not give the same figures: each operating point then starts from the
+  previous code's, and at two samples it settled elsewhere (sample 30's
+  smallest step -0.36% against 0.12%, sample 28's largest step 3.04%
+  against 2.67%, ``signoff sim`` of ``dac`` with 30 samples, both forms),
+  which failed dac_monotonic_slow_mismatch and dac_step_slow_mismatch in
+  the clean-clone run below. Every other sample matched. The cut was
+  reverted, so each point is solved afresh again.
+* The ``startup`` bench steps at 10 ps instead of 4 ps, which still
+  resolves the envelope that it reads. Its run fell from 477 s to 333 s.
+  Start-up at code 16 moved from 5.389 ns to 5.385 ns, at code 0 from
+  8.297 ns to 8.307 ns, at code 31 from 3.232 ns to 3.257 ns, from vbp at
+  VDD from 5.371 ns to 5.392 ns, and the start-up power from 19.191 mW to
+  19.192 mW. ``startup_nopull`` stays at 4 ps because that start grows from
+  a numerical imbalance, which the time step sets.
+* The ``ring`` bench at 8 ps instead of 4 ps saved only 4% (148.6 s to
+  143.0 s) and moved the frequency by 0.17%, so it was not taken. A reltol
+  of 1e-3 instead of 1e-4 did not change its time.
+
+CI of commit c27a1ce, before these cuts, ran on a clean clone when that
+commit landed and passed in 35.7 minutes.
+
+With the cuts and the second I/Q buffer, the whole of CI on a clean clone
+with an empty HOME, alone on the machine, took 55 minutes (``qro`` 54,
+``ring_core`` 9 and ``tail_dac`` 3 beside it) and exited 1 on the two DAC
+mismatch rows above. Every other row gave its verdict, and the three
+planted faults of ``qro`` were caught. The benches' minutes summed to 361,
+led by calibration (89, of which 28.6 at ff_cold), ring (56, both
+configurations), model (41), replica_step (36), startup (31) and tuning
+(29). The calibration and model runs grew with the buffer's larger netlist.
+After the revert only the ``dac`` bench was run again (30 samples at
+ss_hot and ss_cold); the whole of CI was not run again.
+
 I/Q buffer, first attempt
 -------------------------
 
@@ -432,3 +479,54 @@ fell to 1.92 degrees sigma (from about 2.8), worst 4.11 degrees, three
 samples above 3 degrees (``signoff sim`` of ``iq``, 20 samples, in a scratch
 copy). Not taken into the design in this landing: the row is still missed,
 and the change was not run through the other benches.
+
+I/Q buffer, second attempt
+--------------------------
+
+A sensitivity run split the buffer's delay spread by device. In a scratch
+deck outside the project, each device of the buffer in turn was given a
+three-sigma step of each term of the kit's mismatch sections (threshold,
+length and width), all in one nominal transient at typ with the ring's swing
+(0.095 V peak a side at 2.5 GHz through 220 ohm, inv_4 and 20 fF load). The
+steps, divided by three and summed in quadrature, gave 1.90 ps of mean-delay
+sigma, against 1.75 ps and 1.87 ps from two draws of 30 mismatch copies in
+the same deck. The first stage's current set most of it: its PMOS (0.90 ps),
+the PMOS diode (0.77 ps) and each NMOS mirror device (0.56 ps), because the
+stage's phase at 2.5 GHz follows its output resistance. The second stage
+followed (0.67 ps from its PMOS length, 0.66 ps from its NMOS threshold), then
+the kit gates (0.54 ps from the driver's pull-up alone; the two nand2_2 and
+the inv_4 behind an ideal converter gave 0.65 ps over 30 copies). Note that the kit's
+mismatch sections draw a 2 nm length error and a 4 nm width error once per
+device, whatever its area, which is 1.5% of the current of any 0.13 um
+device however wide.
+
+The buffer now has the NMOS mirror at 8 um by 2 um, the first-stage PMOS and
+its diode at 0.16 um and drawn as six and three devices, the second stage at
+0.2 um with its PMOS as four devices, a weak cross-coupled pair at the nand2
+outputs so that both chains set each edge, and four inv_1 as driver. In the
+scratch deck its sigma fell to 1.31 ps (30 copies). Over the iq bench's 20
+samples at typ on the extracted core, the worst I/Q error fell from 5.64 to
+3.06 degrees, one sample above 3 degrees, with a signed sigma of 1.17 degrees
+(``signoff sim`` of ``iq`` with ``--samples 20``). A second draw
+(``--seed 2``) gave 2.78 degrees worst and 1.37 degrees sigma. The ring's own
+share alone was 1.13 degrees sigma, so the ring core now carries most of
+what is left. At typ the buffer draws 0.83 mA (0.75 mA before at the same
+drive), its duty cycle is 49% to 51% over the four corners, the pin loads the tap with 46.7
+fF (50.9 fF at ss_cold), and the analog power is 19.44 mW (``buffer``,
+``startup`` and ``div4`` benches through ``signoff sim``, one corner each).
+
+Three other forms were run and not taken:
+
+* The same buffer with the first-stage PMOS at 0.2 um gave 2.79 and 2.59
+  degrees worst on the two draws (signed sigma 1.10 degrees), but at code 31
+  at ss_cold (3.04 GHz) clk_i no longer fell below 0.56 V, and the ``ring``
+  bench found no edges there.
+* At 0.13 um, the ring passed at ss_cold, but the iq bench gave 2.92 and
+  4.69 degrees worst on the two draws (signed sigma 1.82 and 2.02 degrees).
+* A CML preamp with rppd loads ahead of a self-biased converter added little
+  mismatch of its own, but the converter behind it then saw too small a
+  swing. With a 0.26 um converter the sigma fell to 1.12 ps, and the output
+  no longer swung to the rails at ss_cold. A two-stage CML chain gave 1.46
+  ps with no output at ss_cold and a 67% duty cycle at ss_hot.
+
+iq_error_mismatch stays in ``signoff/pending`` with 3.06 degrees.

@@ -228,7 +228,7 @@ tail DAC from their drawn layouts.
        reference (pole near 15 kHz), bypassed until cal_done. Tails, vbn
        diode and replica tail at L = 1 um.
      - ``noise`` bench at every corner: own rows ``pn_bias_estimate``
-       (at most -92 dBc/Hz, missed at -88.6 to -90.3 dBc/Hz, pending with
+       (at most -92 dBc/Hz, missed at -88.7 to -90.3 dBc/Hz, pending with
        three attempts) and ``pn_total_estimate`` (at most -85 dBc/Hz, met
        at -87.0 dBc/Hz at worst), estimates from .noise.
    * - F7
@@ -252,8 +252,11 @@ tail DAC from their drawn layouts.
      - high
      - The split was measured: sigma 2.55 degrees from the buffers and 1.13
        degrees from the ring core (design notes, "I/Q error over mismatch
-       set by the buffers"). The buffers' share is not mended yet, and the
-       row stands in ``signoff/pending``.
+       set by the buffers"). The buffers were then redesigned for
+       matching (design notes, "I/Q buffer, second attempt"): worst 3.06
+       degrees, signed sigma 1.17 degrees, one sample of 20 above 3. The
+       ring core now carries most of the spread, and the row stands in
+       ``signoff/pending``.
      - ``iq`` bench, 20 samples (row ``iq_error_mismatch``).
    * - F10
      - A listed qro_top would hide the drawn core.
