@@ -44,6 +44,14 @@ TIE_MARGIN = 1.0
 MARGIN = 0.6
 SPACE = 0.3
 RING_SPACE = 0.6
+# between the ring's tap pairs and the bias and supply tracks of its channel: at 0.3 um the tracks at
+# the ends of the tap group coupled 6 to 7 fF of quiet net to one side of r1 and r4 alone, which made
+# stages 3 and 4 slower than stages 1 and 2 and gave about 0.6 degrees of I/Q error
+TAP_GUARD = 2.0
+TAPS = {f"r{k}{side}" for k in range(1, 5) for side in "pn"}
+# the same inside the delay cell: at 0.3 um from the vss track outp carried 4.4 fF more to vss than outn,
+# so the taps' two sides differed by 4 to 7 fF and each I/Q buffer saw one side slower than the other
+CELL_PAIRS = {"inp", "inn", "outp", "outn"}
 SUPPLIES = {"vdd", "vss"}
 
 LAYERS = {
@@ -423,16 +431,33 @@ def track_width(net):
     return 0.6 if net in SUPPLIES else 0.3
 
 
-def channel_height(nets, spacing):
-    return MARGIN + sum(track_width(net) + (SPACE if net in SUPPLIES else spacing) for net in nets) + MARGIN
+def gaps(nets, spacing, guard=None):
+    """Space before each track: a supply keeps the least and a signal the spacing. With a guard
+    (space, nets), a change between the guarded nets and any other takes that space, so that quiet
+    tracks do not load one side of a differential pair."""
+    out = []
+    for i, net in enumerate(nets):
+        if i == 0:
+            out.append(MARGIN)
+        elif guard and (net in guard[1]) != (nets[i - 1] in guard[1]):
+            out.append(guard[0])
+        else:
+            out.append(SPACE if net in SUPPLIES else spacing)
+    return out
 
 
-def lay_channel(cell, pins, edge, upward, tracks, spacing):
+def channel_height(nets, spacing, guard=None):
+    extra = sum(gap - (SPACE if net in SUPPLIES else spacing) for net, gap in list(zip(nets, gaps(nets, spacing, guard)))[1:])
+    return MARGIN + sum(track_width(net) + (SPACE if net in SUPPLIES else spacing) for net in nets) + MARGIN + extra
+
+
+def lay_channel(cell, pins, edge, upward, tracks, spacing, guard=None):
     """Tracks on Metal3 beside a row, one a net, and stubs from the pins up or down to them."""
     y, placed = edge, {}
-    for net in channel_nets(pins):
+    nets = channel_nets(pins)
+    for net, gap in zip(nets, gaps(nets, spacing, guard)):
         width = track_width(net)
-        step = ((SPACE if net in SUPPLIES else spacing) if placed else MARGIN) + width / 2
+        step = gap + width / 2
         y += step if upward else -step
         xs = [pin.x for pin in pins if pin.net == net]
         placed[net] = Track(net, snap(y), width, min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.6))
@@ -457,7 +482,7 @@ def free_x(wanted, width, low, high, busy, left, right):
     raise SystemExit(f"error: no room for a trunk near x={wanted:.2f}")
 
 
-def route_cell(name, rows, ports, exits=(), exit_up=True, spacing=SPACE):
+def route_cell(name, rows, ports, exits=(), exit_up=True, spacing=SPACE, guard=None):
     """Rows of elements with a channel on each side, and Metal4 trunks joining a net's tracks."""
     cell = ly.create_cell(name)
     built = [build_row(f"{name}_row{i}", mirrored, elements) for i, (mirrored, elements) in enumerate(rows)]
@@ -467,12 +492,12 @@ def route_cell(name, rows, ports, exits=(), exit_up=True, spacing=SPACE):
         box = row.dbbox()
         below = [pin for pin in pins if not pin.up]
         above = [pin for pin in pins if pin.up]
-        shift = db.DVector(snap((width - box.width()) / 2 - box.left), snap(y + channel_height(channel_nets(below), spacing) - box.bottom))
+        shift = db.DVector(snap((width - box.width()) / 2 - box.left), snap(y + channel_height(channel_nets(below), spacing, guard) - box.bottom))
         cell.insert(db.DCellInstArray(row.cell_index(), db.DTrans(shift)))
         moved = [Pin(p.x + shift.x, p.y + shift.y, p.net, p.up, p.layer, p.width) for p in pins]
-        lay_channel(cell, [p for p in moved if not p.up], box.bottom + shift.y, False, tracks, spacing)
-        lay_channel(cell, [p for p in moved if p.up], box.top + shift.y, True, tracks, spacing)
-        y = box.top + shift.y + channel_height(channel_nets(above), spacing)
+        lay_channel(cell, [p for p in moved if not p.up], box.bottom + shift.y, False, tracks, spacing, guard)
+        lay_channel(cell, [p for p in moved if p.up], box.top + shift.y, True, tracks, spacing, guard)
+        y = box.top + shift.y + channel_height(channel_nets(above), spacing, guard)
     top, bottom = y, 0.0
 
     # join each net's tracks with a Metal4 trunk clear of the Metal4 already drawn
@@ -543,7 +568,7 @@ def main():
     print("dcell: drawing")
     dcell = circuits["dcell"]
     dcell_cell, dcell_exits, _ = route_cell("dcell", elements_of("dcell", DCELL_ROWS, dcell), dcell["ports"], dcell["ports"], True,
-                                         RING_SPACE)
+                                         RING_SPACE, (TAP_GUARD, CELL_PAIRS))
 
     # draw the tail DAC
     print("tail_dac: drawing")
@@ -558,7 +583,8 @@ def main():
     dac_map = dict(zip(dac["ports"], ring["xdac"].nodes))
     dac_block = block(dac_cell, dac_exits, dac_map, "ring_core_xdac")
     routed = [port for port in circuits["ring_core"]["ports"] if port not in set(dac_map.values()) - {"vbn", "vdd", "vss"}]
-    core, _, _ = route_cell("ring_core", [(False, cells), (False, [dac_block])], routed, spacing=RING_SPACE)
+    core, _, _ = route_cell("ring_core", [(False, cells), (False, [dac_block])], routed, spacing=RING_SPACE,
+                          guard=(TAP_GUARD, TAPS))
     dac_place = placement(core, "tail_dac")
     for port, (layer, x, y) in dac_labels.items():
         if dac_map[port] not in routed:
