@@ -25,7 +25,7 @@ rsp sp inp 220
 rsn sn inn 220
 
 * buffer under test
-xdut inp inn out ib enb vdd 0 cml2cmos
+xdut inp inn out ib enb pb vdd 0 cml2cmos
 
 * next stage
 xload outl out vdl 0 sg13g2_inv_4

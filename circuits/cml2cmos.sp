@@ -15,17 +15,19 @@
 * device, whatever its width, so the edge-setting PMOS are drawn as several
 * devices, each with its own error, as separate gates are in silicon.
 
-.subckt cml2cmos inp inn out ib enb vdd vss
+.subckt cml2cmos inp inn out ib enb pb vdd vss
 * bias
 * ib mirrored 1:1 into a PMOS diode, the first-stage PMOS 3 times that
-* diode, about 0.15 mA a side
+* diode, about 0.15 mA a side. The diode's gate is the port pb: the I and Q
+* buffers join theirs, so the mismatch of their bias chains moves both
+* buffers' delays alike and leaves the I/Q phase.
 xnd ib ib vss vss sg13_lv_nmos w=8u l=2u ng=4
-xnm vbp ib vss vss sg13_lv_nmos w=8u l=2u ng=4
+xnm pb ib vss vss sg13_lv_nmos w=8u l=2u ng=4
 * same length as the first-stage PMOS, so the 1:3 ratio tracks
-xpda vbp vbp vdd vdd sg13_lv_pmos w=1.67u l=0.16u ng=2
-xpdb vbp vbp vdd vdd sg13_lv_pmos w=1.67u l=0.16u ng=2
-xpdc vbp vbp vdd vdd sg13_lv_pmos w=1.67u l=0.16u ng=2
-xcb vbp vdd cap_cmim w=10u l=10u
+xpda pb pb vdd vdd sg13_lv_pmos w=1.67u l=0.16u ng=2
+xpdb pb pb vdd vdd sg13_lv_pmos w=1.67u l=0.16u ng=2
+xpdc pb pb vdd vdd sg13_lv_pmos w=1.67u l=0.16u ng=2
+xcb pb vdd cap_cmim w=10u l=10u
 
 * enable
 xien en enb vdd vss sg13g2_inv_1
@@ -39,12 +41,12 @@ xcnn inn gnn cap_cmim w=12u l=12u
 xcnp inn gnp cap_cmim w=8u l=8u
 
 * PMOS gate bias
-* 3.5 kohm of rsil to vbp. A MOS pseudo-resistor here is too slow at ss_cold
+* 3.5 kohm of rsil to pb. A MOS pseudo-resistor here is too slow at ss_cold
 * and too low at ff_cold. In div4 the converter input rises from 0 V to its
 * common mode after enb falls, and the gate must recover from that within a
 * few ns at every corner.
-xbp gpp vbp vss rsil w=0.5u l=250u
-xbn gnp vbp vss rsil w=0.5u l=250u
+xbp gpp pb vss rsil w=0.5u l=250u
+xbn gnp pb vss rsil w=0.5u l=250u
 
 * first stage, inp chain
 * NMOS self-biased, so its mismatch moves only the DC level

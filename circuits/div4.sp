@@ -124,7 +124,7 @@ xcs2 pc pc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xcs3 ic pc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 
 * CML to CMOS
-xconv bp bn out ic enb vdd vss cml2cmos
+xconv bp bn out ic enb pcv vdd vss cml2cmos
 
 * wire loads
 * stage 1 to stage 2, stage 2 to the converter and the switched supply

@@ -45,10 +45,12 @@ xsp r1p pull vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 * tap loads
 * Every tap sees one CML input stage: the divider on r1, its dummy on r3,
 * the I buffer on r4 and the Q buffer on r2, inverted so that Q lags I.
+* The two buffers share the PMOS bias node pbuf: with a bias chain each,
+* the chains' mismatch gave 0.66 degrees sigma of I/Q error at typ.
 xdiv r1p r1n div_clk ibd enb vdd vss div4
 xdum r3p r3n ibm vdd vss div4_dummy
-xbufi r4p r4n clk_i ibi enb vdd vss cml2cmos
-xbufq r2n r2p clk_q ibq enb vdd vss cml2cmos
+xbufi r4p r4n clk_i ibi enb pbuf vdd vss cml2cmos
+xbufq r2n r2p clk_q ibq enb pbuf vdd vss cml2cmos
 
 * wire loads
 * about 10 fF a tap for the run from the core to its load
@@ -61,4 +63,5 @@ cw3n r3n vss 10f
 cw4p r4p vss 10f
 cw4n r4n vss 10f
 cwb vbp vss 20f
+cwpb pbuf vss 10f
 .ends qro_top

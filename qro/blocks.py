@@ -227,7 +227,7 @@ def spread_deck(f_hz: float, amplitude: float, common: float, vbn: float, vbp: f
             f"rbp{copy} sp bp{copy} 100",
             f"rbn{copy} sn bn{copy} 100",
             f"ibb{copy} vdd ib{copy} 50u",
-            f"xb{copy} bp{copy} bn{copy} out{copy} ib{copy} enb vdd 0 cml2cmos",
+            f"xb{copy} bp{copy} bn{copy} out{copy} ib{copy} enb pb{copy} vdd 0 cml2cmos",
             f"xl{copy} load{copy} out{copy} vdl 0 sg13g2_inv_4",
             f"cl{copy} out{copy} 0 20f",
             f"rcp{copy} sp cp{copy} 100",
