@@ -508,9 +508,11 @@ scratch deck its sigma fell to 1.31 ps (30 copies). Over the iq bench's 20
 samples at typ on the extracted core, the worst I/Q error fell from 5.64 to
 3.06 degrees, one sample above 3 degrees, with a signed sigma of 1.17 degrees
 (``signoff sim`` of ``iq`` with ``--samples 20``). A second draw
-(``--seed 2``) gave 2.78 degrees worst and 1.37 degrees sigma. The ring's own
-share alone was 1.13 degrees sigma, so the ring core now carries most of
-what is left. At typ the buffer draws 0.83 mA (0.75 mA before at the same
+(``--seed 2``) gave 2.78 degrees worst and 1.37 degrees sigma. The claim
+first written here, that the ring core's own share (1.13 degrees sigma) now
+carried most of what was left, was wrong: that run left the mismatch of the
+buffers' kit gates on. The split of the third attempt below gives the ring
+core 0.33 degrees. At typ the buffer draws 0.83 mA (0.75 mA before at the same
 drive), its duty cycle is 49% to 51% over the four corners, the pin loads the tap with 46.7
 fF (50.9 fF at ss_cold), and the analog power is 19.44 mW (``buffer``,
 ``startup`` and ``div4`` benches through ``signoff sim``, one corner each).
@@ -529,4 +531,68 @@ Three other forms were run and not taken:
   no longer swung to the rails at ss_cold. A two-stage CML chain gave 1.46
   ps with no output at ss_cold and a 67% duty cycle at ss_hot.
 
-iq_error_mismatch stays in ``signoff/pending`` with 3.06 degrees.
+iq_error_mismatch stayed in ``signoff/pending`` with 3.06 degrees.
+
+I/Q error, third attempt
+------------------------
+
+The split was measured again on the second buffer, in a scratch copy of one
+sample folder of the ``iq`` bench at typ (extracted core), with mm_ok=0 on
+every device outside one group and 20 seeds (1 to 20) a group. Signed I/Q
+error sigma, degrees:
+
+.. csv-table::
+   :header: "Group with mismatch", "typ", "ss_cold"
+
+   "ring core (extracted)", "0.33", "0.41"
+   "buffers' own devices", "1.41", ""
+   "of these: bias chain (mirror, diode, PMOS bias resistors)", "0.66", ""
+   "of these: first stage", "0.60", "1.12"
+   "of these: second stage", "0.62", "1.32"
+   "of these: MOS feedback pairs", "0.32", "0.31"
+   "of these: cross-coupled pair", "0.09", ""
+   "of these: coupling capacitors", "0.00", ""
+   "buffers' kit gates (nand2_2, inv_1)", "0.78", "0.87"
+   "divider and its dummy", "0.01", ""
+
+The ss_cold column was run after the bias change below. With no mismatch at
+all the error was -0.55 degrees at typ, against +0.21 degrees with the
+schematic ring core, so the layout added a systematic part. The extracted
+taps showed why: in the ring's channel the vdd track ran 0.3 um from r4p and
+the vbp track beside r1n, and inside the delay cell outp ran 0.3 um from a
+vss track (outp 39.1 fF against outn 34.4 fF). Each tap's two sides differed
+by 4 to 11 fF, and each buffer takes one side through its driving chain.
+Two changes were made:
+
+* The layout script keeps 2 um between the taps' tracks and any other track,
+  in the ring's channel and inside the delay cell. The taps' sides now
+  differ by at most 1.2 fF, and the error with no mismatch is -0.06 degrees
+  at typ. The stage delays read from the taps are 44.1, 45.8, 44.1 and 46.0
+  degrees (the divider's and its dummy's taps are the longer ones), and the
+  I/Q taps' own error is 0.1 degrees. The ring at ss_hot moved from 9.49% to
+  9.39% of band top, and the delay cell's gain at typ stayed 1.76 (``ring``
+  and ``cell`` benches through ``signoff sim``). DRC, LVS and the own rule
+  script pass on the new layout.
+* The I and Q buffers share their PMOS bias node (port pb of cml2cmos, net
+  pbuf in qro_top), so the bias chains' mismatch moves both buffers alike.
+
+Over the ``iq`` bench's 20 samples at typ the worst error is now 2.37
+degrees (signed sigma 1.26 degrees), and 2.37 degrees again with
+``--seed 2`` (sigma 1.24 degrees): iq_error_mismatch is met, the stretch
+(1.5 degrees) is not. The row is judged at typ. The same 20 samples at the
+other corners, which no row judges, give 2.61 degrees worst at ff_cold
+(sigma 1.20), 3.56 at ss_hot (sigma 1.57) and 4.33 at ss_cold (sigma 2.02)
+(``signoff sim`` of ``iq`` at each corner). At ss_cold both inverter stages
+run near weak inversion at 1.08 V, where the stage current follows the
+threshold exponentially, and the buffer's delay from tap to output is
+307 ps at ss_cold and ss_hot against 225 ps at typ (``buffer`` bench), so
+the same relative spread costs more phase. A buffer whose stages take their
+gain from a current that a long, strongly inverted device sets, or from
+resistor loads, would cut this; it is not designed.
+
+One form was run and not taken: every MOS of the two inverter stages drawn
+as single-finger devices (six and twelve where there were one and six), so
+that the kit's once-a-device length error averages over more draws. The
+narrow single-finger devices carry more junction capacitance and a
+different threshold, and at ss_cold 10 of 20 samples lost the Q buffer's
+edges (``iq`` post: no Q crossing within a period).

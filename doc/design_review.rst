@@ -254,9 +254,12 @@ tail DAC from their drawn layouts.
        degrees from the ring core (design notes, "I/Q error over mismatch
        set by the buffers"). The buffers were then redesigned for
        matching (design notes, "I/Q buffer, second attempt"): worst 3.06
-       degrees, signed sigma 1.17 degrees, one sample of 20 above 3. The
-       ring core now carries most of the spread, and the row stands in
-       ``signoff/pending``.
+       degrees, signed sigma 1.17 degrees, one sample of 20 above 3. A
+       third attempt (design notes, "I/Q error, third attempt") balanced
+       the taps' two sides in the layout, which removed 0.5 degrees of
+       systematic error, and joined the two buffers' PMOS bias nodes:
+       worst 2.37 degrees at typ on two draws, met. At ss_cold, which no
+       row judges, the worst is 4.33 degrees.
      - ``iq`` bench, 20 samples (row ``iq_error_mismatch``).
    * - F10
      - A listed qro_top would hide the drawn core.
