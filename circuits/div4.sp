@@ -1,7 +1,10 @@
 * div4: ring divide-by-4 for the calibration counter
 * Topology: two cascaded CML master-slave divide-by-2 stages with rsil loads,
 * each clock AC-coupled by cap_cmim onto mirror-biased NMOS clock devices (data
-* pair over a clock device, no tail), then a cml2cmos converter to div_clk
+* pair over a clock device, no tail), then a comparator and a kit nor2 to
+* div_clk. The counter needs one edge a period, not a matched delay or duty
+* cycle, so the converter is a plain mirror-loaded pair and not the I/Q
+* buffer: it draws 50 uA where cml2cmos drew 0.8 mA, and has 7 devices.
 
 .subckt div4_stage1 cp cn qp qn vb vl vss
 * clock coupling
@@ -102,6 +105,25 @@ cwqp qp vss 4f
 cwqn qn vss 4f
 .ends div4_stage2
 
+.subckt div4_conv inp inn out vb enb vdd vss
+* tail
+* the reference diode's copy, 50 uA
+xt tail vb vss vss sg13_lv_nmos w=4u l=0.13u ng=4
+
+* pair and mirror load
+* inn on the diode side, so o1 falls while inp is high
+xn1 d1 inn tail vss sg13_lv_nmos w=2u l=0.13u ng=2
+xn2 o1 inp tail vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp1 d1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xp2 o1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+
+* output gate
+* out follows inp, and is held low while enb is high
+xg out o1 enb vdd vss sg13g2_nor2_2
+
+cwo1 o1 vss 2f
+.ends div4_conv
+
 .subckt div4 inp inn out ib enb vdd vss
 * reference diode
 * 50 uA from the top-level mirror, 1 um fingers at 12.5 uA/um
@@ -117,14 +139,8 @@ xhd vl enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
 xst1 inp inn ap an ib vl vss div4_stage1
 xst2 ap an bp bn ib vl vss div4_stage2
 
-* converter bias
-* 50 uA sourced into the converter ib through a PMOS mirror
-xcs1 pc ib vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-xcs2 pc pc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
-xcs3 ic pc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
-
 * CML to CMOS
-xconv bp bn out ic enb pcv vdd vss cml2cmos
+xconv bp bn out ib enb vdd vss div4_conv
 
 * wire loads
 * stage 1 to stage 2, stage 2 to the converter and the switched supply
