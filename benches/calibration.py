@@ -115,7 +115,8 @@ def main() -> int:
     # Run the whole circuit with the logic for its last two steps
     measure_from = RUN_NS - MEASURE_NS
     body = (
-        ring.fixture(0.6)
+        spice.TRANSIENT_OPTIONS
+        + ring.fixture(0.6)
         + LOGIC_DECK.replace("START_PINS", pins(start, LOGIC_STEP))
         .replace("VVP", str(vvp))
         .replace("RUN_NS", str(RUN_NS))

@@ -1,5 +1,9 @@
 start-up from all nodes at 0 at codes 16, 0 and 31, and from vbp at VDD, with analog power at code 16
 
+* reltol 1e-3 over the configuration's 1e-4, for the whole-circuit transient
+* (qro/spice.py, TRANSIENT_OPTIONS, and design notes, "CI time")
+.option reltol=1e-3
+
 * top level, above the listed blocks
 .include $ROOT/circuits/qro_top.sp
 

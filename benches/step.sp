@@ -1,5 +1,9 @@
 ring frequency after code steps of 8 and of 1, against the logic's settle time
 
+* reltol 1e-3 over the configuration's 1e-4, for the whole-circuit transient
+* (qro/spice.py, TRANSIENT_OPTIONS, and design notes, "CI time")
+.option reltol=1e-3
+
 * top level, above the listed blocks
 .include $ROOT/circuits/qro_top.sp
 

@@ -128,7 +128,7 @@ def fixture(vctrl: float) -> str:
         raise ValueError(f"Vctrl {vctrl} V is outside the port's range")
     cells = kit_cells(
         "sg13g2_inv_4", "sg13g2_inv_2", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nand2_2",
-        "sg13g2_nor2_1", "sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo",
+        "sg13g2_nor2_1", "sg13g2_nor2_2", "sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo",
     )
     return cells + schematic_blocks() + FIXTURE.replace("VCTRL", f"{vctrl:.4g}")
 
@@ -144,7 +144,7 @@ def static_code(code: int) -> str:
 
 def frequency_deck(code: int, vctrl: float, waveforms: str = "") -> str:
     lines = WAVEFORM_LINES.replace("FILE", waveforms) if waveforms else ""
-    return fixture(vctrl) + "\n" + static_code(code) + FREQUENCY_CONTROL.replace("WAVEFORMS\n", lines)
+    return spice.TRANSIENT_OPTIONS + fixture(vctrl) + "\n" + static_code(code) + FREQUENCY_CONTROL.replace("WAVEFORMS\n", lines)
 
 
 class RingPoint(NamedTuple):

@@ -123,6 +123,15 @@ def mismatch_header(header: Path, folder: Path) -> Path:
     return copy
 
 
+# Transient decks of the whole circuit ease reltol to 1e-3 from the [spice]
+# options' 1e-4 (a later .option wins). At 1e-4 a quarter of the time points
+# were rejected at ff_cold and the run took twice as long; at 1e-3 the ring's
+# frequency moved by 0.04% at typ and 0.06% at ff_cold (design notes, "CI
+# time"). DC, AC and noise decks, and the start-up from a numerical
+# imbalance, keep 1e-4.
+TRANSIENT_OPTIONS = ".option reltol=1e-3\n"
+
+
 def run(name: str, body: str, may_fail: tuple[str, ...] = (), mismatch: bool = False) -> dict[str, float]:
     """Run one deck at the corner that signoff has set up and return its figures.
 
