@@ -453,7 +453,9 @@ Three cuts were then timed with ``signoff sim`` at typ, one bench at a time:
   a numerical imbalance, which the time step sets.
 * The ``ring`` bench at 8 ps instead of 4 ps saved only 4% (148.6 s to
   143.0 s) and moved the frequency by 0.17%, so it was not taken. A reltol
-  of 1e-3 instead of 1e-4 did not change its time.
+  of 1e-3 instead of 1e-4 was recorded here as not changing its time; the
+  runs below, which set the option in the deck after the configuration's
+  own, found otherwise.
 
 CI of commit c27a1ce, before these cuts, ran on a clean clone when that
 commit landed and passed in 35.7 minutes.
@@ -468,6 +470,38 @@ configurations), model (41), replica_step (36), startup (31) and tuning
 (29). The calibration and model runs grew with the buffer's larger netlist.
 After the revert only the ``dac`` bench was run again (30 samples at
 ss_hot and ss_cold); the whole of CI was not run again.
+
+Two further cuts were then made. The divider's converter (below, "Divider
+output converter") took about 60 of the whole circuit's 350 MOS out of every
+whole-circuit bench. And a 40 ns piece of the calibration deck at ff_cold,
+run alone with ``rusage``, showed that at reltol 1e-4 5916 of 21074 time
+points were rejected, at 4.5 Newton iterations a point, and that loading the
+devices took 83 of its 93 s. At reltol 1e-3 it took 49 s with 376 rejected
+points, and the ring's frequency over the last 15 ns moved from 2.5135 to
+2.5120 GHz (0.06%); at typ 69 s fell to 43 s and the frequency moved by
+0.04%. The whole-circuit transient decks (``ring``, ``startup``,
+``replica_step``, ``iq``, the ring points of ``calibration``, ``tuning`` and
+``model``, and the calibration's logic run) now set reltol to 1e-3 after the
+configuration's 1e-4; the DC, AC and noise benches and ``startup_nopull``,
+whose start grows from a numerical imbalance, keep 1e-4. Each changed bench
+was run at one corner with ``signoff sim`` and compared with the same
+netlist's earlier figures:
+
+.. csv-table::
+   :header: "Bench, corner", "Figure", "reltol 1e-4", "reltol 1e-3", "Run time"
+
+   "ring, ss_hot", "ring_step, band_top, band_bottom (%)", "0.939, 9.385, 18.663", "0.939, 9.381, 18.662", "154 s"
+   "startup, typ", "start at codes 16, 0, 31, vbp high (ns); power (mW)", "5.388, 8.292, 3.253, 5.361; 18.885", "5.387, 8.295, 3.254, 5.361; 18.887", "273 s to 200 s"
+   "iq, typ (20 samples)", "worst error (deg)", "2.7220", "2.7219", "131 s to 120 s"
+   "calibration, ff_cold", "fcal (%), agreement (%), iq_error (deg)", "0.124, 0.225, 0.075", "0.068, 0.271, 0.068", "14.3 min to 9.3 min"
+   "tuning, typ and ss_hot", "tune_down, tune_up (%)", "16.8, 17.4; 14.2, 9.54 (CI run before)", "16.8, 17.4; 14.3, 9.54", "325 s, 316 s"
+   "replica_step, ss_hot", "settle_step_8 (%)", "1.5 (CI run before)", "1.48", "251 s"
+
+The ring's 1e-4 run is from before the divider's change, and the tuning
+and replica_step figures at 1e-4 are the clean-clone run's, before both
+changes; the other pairs share one netlist. In the calibration the final
+code was 13 in both runs, and its frequency moved by 0.06%. The
+whole-circuit logic run at ff_cold took 5.1 minutes against 10.6.
 
 I/Q buffer, first attempt
 -------------------------
@@ -579,7 +613,12 @@ Two changes were made:
 Over the ``iq`` bench's 20 samples at typ the worst error is now 2.37
 degrees (signed sigma 1.26 degrees), and 2.37 degrees again with
 ``--seed 2`` (sigma 1.24 degrees): iq_error_mismatch is met, the stretch
-(1.5 degrees) is not. The row is judged at typ. The same 20 samples at the
+(1.5 degrees) is not. The row is judged at typ. The divider's new converter
+(below) took devices out of the netlist ahead of the buffers, which draws
+other samples: 2.72 degrees worst (sigma 1.37) with the default seeds and
+2.41 degrees (sigma 1.44) with ``--seed 2``. So the margin is thin: with a
+sigma of 1.3 to 1.4 degrees, a draw of 20 samples passes 3 degrees only with
+a probability of about 0.55 to 0.65, and all four draws run so far passed. The same 20 samples at the
 other corners, which no row judges, give 2.61 degrees worst at ff_cold
 (sigma 1.20), 3.56 at ss_hot (sigma 1.57) and 4.33 at ss_cold (sigma 2.02)
 (``signoff sim`` of ``iq`` at each corner). At ss_cold both inverter stages
@@ -590,9 +629,66 @@ the same relative spread costs more phase. A buffer whose stages take their
 gain from a current that a long, strongly inverted device sets, or from
 resistor loads, would cut this; it is not designed.
 
-One form was run and not taken: every MOS of the two inverter stages drawn
+Two forms were run and not taken. The first drew every MOS of the two inverter stages
 as single-finger devices (six and twelve where there were one and six), so
 that the kit's once-a-device length error averages over more draws. The
 narrow single-finger devices carry more junction capacitance and a
 different threshold, and at ss_cold 10 of 20 samples lost the Q buffer's
-edges (``iq`` post: no Q crossing within a period).
+edges (``iq`` post: no Q crossing within a period). The second replaced
+each chain's two kit nand2_2 by own devices: the same input PMOS and NMOS
+widths as four single-finger devices each, an 8 um footer NMOS on en and a
+0.3 um PMOS that holds the output high while disabled, with four or six
+kit inv_1 as driver. In a nominal ``buffer`` deck at ss_cold the delay from
+tap to output moved only from 307 ps to 302 ps and the duty cycle from 51% to
+55% to 58%: the second stage's output reaches the gate with 0.42 V of peak
+swing, so the gate runs as a slow linear stage whatever its size. A cross
+resistor of 4 kohm (rppd) between the two chains' first-stage outputs, for a
+well-matched load that sets the stage's pole, cut the first stage's delay
+from 69 ps to 44 ps but its gain from 3.5 to 2.5, and the duty cycle at the
+output went to 77%; with a second resistor at the second stage the output
+stopped switching. The MOS feedback pairs at 1 um instead of 0.5 um, for
+less output conductance of poor matching, held the stages' offset so long
+that clk_i did not switch between 16 and 20 ns in any of the 20 samples at
+ss_cold (``iq`` bench through ``signoff sim``).
+
+Ring core bench on its own
+--------------------------
+
+The ring core's configuration ran the whole-circuit ring bench, which holds
+the replica bias, the divider, its dummy and the buffers. None of them is
+drawn, so ring_step stayed open there although it was met, and the bench
+took about 9 minutes of CI. ``benches/ring_core.sp`` now runs the drawn core
+alone: an ideal 50 uA sink at iref, the enables and code pins from sources,
+vmid at 0.525 VDD, 55 fF on every tap (a CML input stage and its wire), a
+2 ns kick on r1p for the start, and as replica a drawn delay cell with one
+side fully on whose output an ideal amplifier (gain 50, 2 ns pole) holds at
+0.67 VDD through vbp. Its figures (``signoff sim`` of ``signoff/ring_core.toml``
+at each corner), with the whole-circuit ring bench's from the clean-clone
+run before in brackets:
+
+.. csv-table::
+   :header: "Corner", "ring_step (%)", "f at code 16 (GHz)", "vbp at code 16 (V)", "Replica error at code 15 (mV)"
+
+   "typ", "1.15 (1.11)", "2.484", "0.305", "0.2"
+   "ss_hot", "1.03 (0.94)", "2.412", "0.106", "-3.8"
+   "ff_cold", "1.31 (1.25)", "2.382", "0.522", "4.5"
+   "ss_cold", "1.05 (1.02)", "2.652", "0.094", "-4.0"
+
+The taps' loads are heavier than the top level's, so the frequencies lie
+below the whole circuit's; vbp matches the cell bench's (0.308 V at typ,
+0.524 V at ff_cold). A first form of the loop, with a 20 ns pole, had not
+brought vbp down from VDD by 24 ns at ss_hot (replica error -328 mV) and at
+ss_cold the ring had not started by then. ``signoff run
+signoff/ring_core.toml`` now signs off in 25 s.
+
+Divider output converter
+------------------------
+
+The divider's output went through a third copy of cml2cmos, built for a
+matched delay at 2.5 GHz, where the counter needs only one edge a period
+at 0.375 to 1 GHz. It is now a mirror-loaded NMOS pair on the divider's
+reference (50 uA) and a kit nor2_2 with enb, seven devices where there were
+about 60. The ``div4`` bench's ratios stay within 4.00 to 4.01 at 1.5, 2.5
+and 4 GHz at all four corners, the analog power at typ fell from 19.44 mW to
+18.89 mW (``startup`` bench), and the startup bench at typ ran in 273 s
+against 333 s (``signoff sim``, one corner each).

@@ -258,8 +258,9 @@ tail DAC from their drawn layouts.
        third attempt (design notes, "I/Q error, third attempt") balanced
        the taps' two sides in the layout, which removed 0.5 degrees of
        systematic error, and joined the two buffers' PMOS bias nodes:
-       worst 2.37 degrees at typ on two draws, met. At ss_cold, which no
-       row judges, the worst is 4.33 degrees.
+       worst 2.37 to 2.72 degrees at typ on four draws, met, with a
+       signed sigma of 1.24 to 1.44 degrees, so a draw of 20 can still
+       miss. At ss_cold, which no row judges, the worst is 4.33 degrees.
      - ``iq`` bench, 20 samples (row ``iq_error_mismatch``).
    * - F10
      - A listed qro_top would hide the drawn core.
