@@ -60,7 +60,9 @@ cwdone cal_done 0 5f
 
 .control
 save v(vdd) v(clk_i) v(clk_q) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4)
-tran 4p RUN_NSn
+* internal steps of 4 ps at most; the 1 ps print step sets the grid that
+* linearize puts the clocks on below
+tran 1p RUN_NSn 0 4p
 meas tran vsup avg v(vdd) from=1n to=2n
 let vh = 0.5 * vsup
 let code = (v(code0) gt vh) + 2 * (v(code1) gt vh) + 4 * (v(code2) gt vh) + 8 * (v(code3) gt vh) + 16 * (v(code4) gt vh)
@@ -78,6 +80,10 @@ let f_ghz = 20 / (t_last - t_first) / 1e9
 print code_start done_ns code_final f_ghz
 set wr_vecnames
 set wr_singlescale
+* The logic's events repeat time points (several rows at one time at a
+* refclk edge at reltol 1e-3), which the waveform reader refuses, so the
+* clocks are written on an even 1 ps grid.
+linearize v(clk_i) v(clk_q)
 wrdata calibrated_iq.txt v(clk_i) v(clk_q)
 .endc
 """
