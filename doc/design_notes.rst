@@ -503,6 +503,21 @@ changes; the other pairs share one netlist. In the calibration the final
 code was 13 in both runs, and its frequency moved by 0.06%. The
 whole-circuit logic run at ff_cold took 5.1 minutes against 10.6.
 
+With these cuts, the divider's converter and the ring core's own bench
+(below), the whole of CI on a clean clone with an empty HOME, alone on the
+machine, took about 33 minutes (``qro`` 32, ``ring_core`` 1 and
+``tail_dac`` 2 beside it). The benches' minutes summed to 197: calibration
+35 (9.3 at ff_cold), dac 26, tuning 22, replica_step 21, startup 20, model
+19, ring 14 (both configurations), iq 13, noise 10, flow 9 and
+startup_nopull 7. In ``qro`` the spec check took 24 minutes and the planted
+faults' runs 8.5 minutes after it: the tap-load fault's run of model_fcal
+(the model bench at the four corners) took 511 s, the other two 5 s and
+8 s. That run ended with SIGNOFF FAIL for
+``qro`` on the two DAC rows at the slow corners (``signoff/pending``,
+dac_monotonic_slow_mismatch and dac_step_slow_mismatch); every other miss
+was on the list, and ring_core and tail_dac signed off. ci_time stays in
+``signoff/pending`` at 33 minutes.
+
 I/Q buffer, first attempt
 -------------------------
 
@@ -650,6 +665,24 @@ stopped switching. The MOS feedback pairs at 1 um instead of 0.5 um, for
 less output conductance of poor matching, held the stages' offset so long
 that clk_i did not switch between 16 and 20 ns in any of the 20 samples at
 ss_cold (``iq`` bench through ``signoff sim``).
+
+Repeated time points in the calibrated clocks
+--------------------------------------------
+
+The first clean-clone run after the reltol cut failed the calibration at
+ss_hot and ss_cold: the bench exited after its whole-circuit run because
+``calibrated_iq.txt`` held five rows at 12.8 ns, and the waveform reader
+refuses a time that does not increase (a must-fail case of its tests). At
+reltol 1e-3 the logic's events at a refclk edge left repeated time points in
+the plot that wrdata writes. The deck now steps with a 1 ps print step and
+a 4 ps largest internal step, and puts the two clocks on the even 1 ps grid
+with ``linearize`` before writing them; the measures still read the
+simulator's own points. ``signoff sim`` of ``calibration`` then gave
+iq_error 0.0387 degrees at ss_hot and 0.0606 degrees at typ, against 0.0600
+degrees at typ in the failed run, whose typ file had no repeated rows (final
+code 13 at typ and 19 at ss_hot). A 4 ps grid, tried first in a scratch copy,
+put a pattern of up to 0.35 degrees into the single periods' errors, from
+the grid beating with the period.
 
 Ring core bench on its own
 --------------------------
