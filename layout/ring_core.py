@@ -44,13 +44,13 @@ TIE_MARGIN = 1.0
 MARGIN = 0.6
 SPACE = 0.3
 RING_SPACE = 0.6
-# between the ring's tap pairs and the bias and supply tracks of its channel: at 0.3 um the tracks at
-# the ends of the tap group coupled 6 to 7 fF of quiet net to one side of r1 and r4 alone, which made
-# stages 3 and 4 slower than stages 1 and 2 and gave about 0.6 degrees of I/Q error
+# between the ring's tap pairs and the bias and supply tracks of its channel: at 0.3 um the vdd track
+# beside r4p and the vbp track beside r1n loaded one side of those taps alone
 TAP_GUARD = 2.0
 TAPS = {f"r{k}{side}" for k in range(1, 5) for side in "pn"}
-# the same inside the delay cell: at 0.3 um from the vss track outp carried 4.4 fF more to vss than outn,
-# so the taps' two sides differed by 4 to 7 fF and each I/Q buffer saw one side slower than the other
+# the same inside the delay cell: at 0.3 um from a vss track outp carried 4.4 fF more to vss than outn.
+# With both guards each tap's two sides differ by at most 1.2 fF (up to 11 fF before), and the I/Q error
+# with no mismatch fell from -0.55 to -0.06 degrees at typ (design notes, "I/Q error, third attempt")
 CELL_PAIRS = {"inp", "inn", "outp", "outn"}
 SUPPLIES = {"vdd", "vss"}
 
