@@ -4,7 +4,8 @@
 * pair over a clock device, no tail), then a comparator and a kit nor2 to
 * div_clk. The counter needs one edge a period, not a matched delay or duty
 * cycle, so the converter is a plain mirror-loaded pair and not the I/Q
-* buffer: it draws 50 uA where cml2cmos drew 0.8 mA, and has 7 devices.
+* buffer: five MOS and a kit nor2_2 on 50 uA, where the copy of cml2cmos
+* had 69 MOS and the analog power at typ was 0.55 mW higher.
 
 .subckt div4_stage1 cp cn qp qn vb vl vss
 * clock coupling

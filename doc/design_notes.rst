@@ -472,7 +472,7 @@ After the revert only the ``dac`` bench was run again (30 samples at
 ss_hot and ss_cold); the whole of CI was not run again.
 
 Two further cuts were then made. The divider's converter (below, "Divider
-output converter") took about 60 of the whole circuit's 350 MOS out of every
+output converter") took 60 of the whole circuit's 350 or so MOS out of every
 whole-circuit bench. And a 40 ns piece of the calibration deck at ff_cold,
 run alone with ``rusage``, showed that at reltol 1e-4 5916 of 21074 time
 points were rejected, at 4.5 Newton iterations a point, and that loading the
@@ -720,8 +720,8 @@ Divider output converter
 The divider's output went through a third copy of cml2cmos, built for a
 matched delay at 2.5 GHz, where the counter needs only one edge a period
 at 0.375 to 1 GHz. It is now a mirror-loaded NMOS pair on the divider's
-reference (50 uA) and a kit nor2_2 with enb, seven devices where there were
-about 60. The ``div4`` bench's ratios stay within 4.00 to 4.01 at 1.5, 2.5
+reference (50 uA) and a kit nor2_2 with enb, five MOS and a gate where
+there were 69 MOS with the kit gates'. The ``div4`` bench's ratios stay within 4.00 to 4.01 at 1.5, 2.5
 and 4 GHz at all four corners, the analog power at typ fell from 19.44 mW to
 18.89 mW (``startup`` bench), and the startup bench at typ ran in 273 s
 against 333 s (``signoff sim``, one corner each).
