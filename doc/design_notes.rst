@@ -515,8 +515,11 @@ faults' runs 8.5 minutes after it: the tap-load fault's run of model_fcal
 8 s. That run ended with SIGNOFF FAIL for
 ``qro`` on the two DAC rows at the slow corners (``signoff/pending``,
 dac_monotonic_slow_mismatch and dac_step_slow_mismatch); every other miss
-was on the list, and ring_core and tail_dac signed off. ci_time stays in
-``signoff/pending`` at 33 minutes.
+was on the list, and ring_core and tail_dac signed off. With those two
+rows on the list, CI on the final commit passed in 30 minutes (``qro`` 30,
+its faults' runs 434 s; ``ring_core`` 1 and ``tail_dac`` 3 beside it) with
+the same ``values.csv``. ci_time stays in ``signoff/pending``: at the aim,
+with no margin.
 
 I/Q buffer, first attempt
 -------------------------
