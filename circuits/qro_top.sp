@@ -10,16 +10,33 @@
 xien enb en vdd vss sg13g2_inv_2
 
 * reference filter bypass
-* The DAC's reference filter is bypassed until the calibration is done.
-xfast fast en cal_done vdd vss sg13g2_nand2_1
+* The DAC's reference filters are bypassed while en is low, until the
+* calibration is done, and for about 50 ns after every en, while the unit
+* gates recover from the kick of their drains coming down. The last case
+* covers a restart with cal_done still high. dsl ramps through the PMOS
+* pseudo-resistor and is cleared at once when en falls.
+xdr dsl vss en vdd sg13_lv_pmos w=0.15u l=1u ng=1
+xdc dsl vss cap_cmim w=15u l=15u
+xdz dsl enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xds1 dslb dsl vdd vss sg13g2_inv_1
+xds2 settled dslb vdd vss sg13g2_inv_1
+xfast fast settled cal_done vdd vss sg13g2_nand2_1
 
 * block biases
-* 2.5 DAC units each, 50 uA from the iref reference gate into every block
-xbr ibr iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
-xbd ibd iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
-xbm ibm iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
-xbi ibi iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
-xbq ibq iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+* 50 uA each, mirrored 1:1 from the reference diode. The reference keeps
+* the chip's 50 uA while en is low, so the DAC's filtered unit gates hold
+* their level and the ring restarts within the 20 ns. Each branch is
+* switched off in its drain.
+xbr ibrs iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xbd ibds iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xbm ibms iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xbi ibis iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xbq ibqs iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xsbr ibr enb ibrs vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xsbd ibd enb ibds vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xsbm ibm enb ibms vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xsbi ibi enb ibis vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xsbq ibq enb ibqs vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * code buffers
 xc0 d0 code0 vdd vss sg13g2_buf_1

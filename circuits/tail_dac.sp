@@ -13,24 +13,31 @@
 xref iref iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 
 * reference filter
-* An NMOS pseudo-resistor of 0.3 to 0.6 Mohm into about 24 pF of unit gates
-* and cap_cmim puts the pole near 15 kHz, so the noise of the diode and of
+* An NMOS pseudo-resistor of 0.3 to 0.6 Mohm into the units' own 6 pF of
+* gate puts the pole near 50 to 90 kHz, so the noise of the diode and of
 * the pseudo-resistor itself is gone at 1 MHz. The NMOS stays on at every
-* corner where a PMOS with its gate at vss would not (iref sits at 0.34 V at
-* ss). The bypass shorts it while fast is high (en low or calibration not
-* done), because through the filter alone the unit gates take microseconds
-* to follow the diode after power-up and after each code change's kick.
-* The cap_cmim goes to vss, not vdd, so that at power-up it holds the unit
-* gates low, where the diode pulls them up with milliamps. Tied to vdd it
-* dragged them up with the supply, and the 50 uA of iref needed 300 ns to
-* bring them down. The price is that vdd ripple above the pole reaches the
-* units' Vgs in full. The bypass is wide, about 150 ohm at typ, so the
-* gates settle within 5 ns where 2 um took 30 ns; opening it at cal_done
-* moves them by under 0.5 mV.
+* corner where a PMOS with its gate at vss would not (iref sits at 0.34 V
+* at ss). The bypass shorts it while fast is high (en low, calibration not
+* done, or the first 50 ns after en), because through the filter alone the
+* unit gates take microseconds to follow the diode. About 150 ohm at typ,
+* so the gates follow the diode within a few ns. Its charge on opening
+* moves them by 2 to 5 mV, which the filter then takes out over some us.
+* No capacitor is added: the gates' own capacitance goes to the units'
+* sources at vdd, so a supply step leaves their source-gate voltage alone,
+* and a small node recovers fast from the kick at en.
 xfr iref vdd ug vss sg13_lv_nmos w=0.15u l=10u ng=1
 xfb iref fast ug vss sg13_lv_nmos w=20u l=0.13u ng=10
-xfc1 ug vss cap_cmim w=75u l=75u
-xfc2 ug vss cap_cmim w=75u l=75u
+* PMOS half of the bypass, for the gates' way down from vdd at power-up,
+* where the NMOS half has no overdrive
+xfi fastb fast vdd vss sg13g2_inv_1
+xfp iref fastb ug vdd sg13_lv_pmos w=20u l=0.13u ng=10
+
+* kick cancel
+* At en every unit drain falls from vdd to the dump or vbn level and pulls
+* the unit gates down through the units' gate-drain capacitance. en rises
+* at the same moment through this capacitor and puts the charge back, so
+* the reference needs no long recovery before the bypass opens.
+xfk ug en cap_cmim w=19u l=19u
 
 * unit sources
 * 2.3 um fingers at L = 1 um, about 0.9% sigma a unit
@@ -75,8 +82,10 @@ xtt st en dump vdd sg13_lv_pmos w=32u l=0.13u ng=32
 xtp sp en dump vdd sg13_lv_pmos w=32u l=0.13u ng=32
 
 * dump diode
-* as the tail diode, so an unselected unit keeps its Vds
-xdd dump dump vss vss sg13_lv_nmos w=70u l=1u ng=14
+* As the tail diode, so an unselected unit keeps its Vds. The switch opens
+* with en low, so no unit draws current then; it drops under 15 mV.
+xdd dumpd dumpd vss vss sg13_lv_nmos w=70u l=1u ng=14
+xdw dump en dumpd vss sg13_lv_nmos w=60u l=0.13u ng=30
 
 * Vctrl pair tail
 * 32 units mirrored 1:1. Long and wide for about 0.1 V of Vdsat, because
@@ -93,9 +102,21 @@ xtl tn tb vss vss sg13_lv_nmos w=430u l=1u ng=43
 * vmid is 0.525 VDD, which moves the balance only 0.07 V either way from
 * 0.6 V over the supply range.
 xpc vdd vctrl sc vss sg13_lv_nmos w=320u l=1u ng=32
-xpr vbn vmid sr vss sg13_lv_nmos w=320u l=1u ng=32
+xpr vbn vmf sr vss sg13_lv_nmos w=320u l=1u ng=32
 xrc sc tn vss rsil w=1u l=14u
 xrr sr tn vss rsil w=1u l=14u
+
+* pair reference filter
+* Vctrl is held against vss by the loop filter, so the pair's reference
+* must not follow a supply step either. vmid comes from a divider of the
+* supply, so it is filtered to vss with a pole well below 1 MHz, bypassed
+* like the unit gates until the calibration is done. The pseudo-resistor
+* is a few Mohm at vmid, so a small capacitor sets the pole. vmid stays up
+* while en is low, so the bypass is small, for a small kick on opening.
+xmr vmid vdd vmf vss sg13_lv_nmos w=0.15u l=10u ng=1
+xmb vmid fast vmf vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp vmid fastb vmf vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmc vmf vss cap_cmim w=20u l=20u
 
 * enable
 * With en low every switch opens and vbn is pulled down, while the reference
