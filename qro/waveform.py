@@ -186,3 +186,97 @@ def read_wrdata(
 
     signals = {name: data[:, index].copy() for index, name in enumerate(columns) if not is_time(name)}
     return Waveform(path=path, time=time.copy(), signals=signals)
+
+
+# ngspice ascii rawfiles
+
+@dataclass(frozen=True)
+class RawPlot:
+    """One real plot of an ngspice ascii rawfile, its scale first.
+
+    Names may repeat (ngspice lists a device's two flicker sources under
+    one name), so the vectors are kept in file order.
+    """
+
+    path: str
+    plotname: str
+    names: list[str]
+    data: np.ndarray
+
+    @property
+    def scale(self) -> np.ndarray:
+        return self.data[:, 0]
+
+    def __getitem__(self, name: str) -> np.ndarray:
+        for index, known in enumerate(self.names):
+            if known == name:
+                return self.data[:, index]
+        raise KeyError(f"{self.path}: no vector named {name!r}")
+
+
+def _raw_header(path: str, lines: list[str]) -> tuple[dict[str, str], int]:
+    fields: dict[str, str] = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            return fields, number + 1
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise WaveformError(f"{path}:{number + 1}: header line {line!r} has no colon")
+        fields[key.strip().lower()] = value.strip()
+    raise WaveformError(f"{path}: no Variables line (not an ngspice ascii rawfile)")
+
+
+def read_raw(path: str | os.PathLike) -> RawPlot:
+    """Read an ngspice ascii rawfile of one real plot, as 'write' makes it with filetype=ascii.
+
+    A missing file, a complex or binary plot, a count that does not match
+    the values, or a value that is not a finite number raises WaveformError.
+    """
+    path = os.fspath(path)
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot read ({error.strerror or error})") from None
+
+    # read the header
+    fields, first = _raw_header(path, lines)
+    if "complex" in fields.get("flags", "").lower():
+        raise WaveformError(f"{path}: complex plot, expected a real one")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise WaveformError(f"{path}: no readable variable or point count in the header") from None
+    if count < 2 or points < 1:
+        raise WaveformError(f"{path}: {count} variables and {points} points, too few to use")
+
+    # name the vectors
+    names = []
+    for offset in range(count):
+        number = first + offset
+        parts = lines[number].strip("\n").split("\t") if number < len(lines) else []
+        parts = [part for part in parts if part != ""]
+        if len(parts) < 3 or parts[0].strip() != str(offset):
+            raise WaveformError(f"{path}:{number + 1}: variable line {offset} is garbled")
+        names.append(parts[1])
+    values_at = first + count
+    if values_at >= len(lines) or not lines[values_at].startswith("Values:"):
+        raise WaveformError(f"{path}:{values_at + 1}: expected the Values line (binary file, or a short variable list)")
+
+    # read the values, point index first on each point's first line
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise WaveformError(f"{path}: {len(tokens)} fields for {points} points of {count} vectors (truncated or garbled)")
+    table = np.empty((points, count))
+    for point in range(points):
+        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise WaveformError(f"{path}: point {point} is numbered {row[0]!r}")
+        try:
+            table[point] = [float(token) for token in row[1:]]
+        except ValueError:
+            raise WaveformError(f"{path}: point {point} holds a field that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: a value is not finite")
+    return RawPlot(path, fields.get("plotname", ""), names, table)
