@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -107,18 +108,29 @@ def parse_log(text: str) -> tuple[dict[str, float], list[str], list[str]]:
     return values, failed, errors
 
 
-def mismatch_header(header: Path, folder: Path) -> Path:
+def mismatch_header(header: Path, folder: Path, seed_step: int = 0) -> Path:
     """Copy of the corner's header that loads each model library's mismatch section.
 
     Every device instance then draws its own mismatch from the header's fixed
-    seed, so copies of a block in one deck are independent samples.
+    seed, so copies of a block in one deck are independent samples. A deck
+    that holds further copies of the same blocks takes the seed plus
+    seed_step, so that it does not draw the same samples again.
     """
     text = header.read_text(errors="replace")
     pattern = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP)\.lib\s+)(\w+?)(_mismatch)?\s*$", re.IGNORECASE | re.MULTILINE)
     changed, count = pattern.subn(lambda match: f"{match.group(1)}{match.group(2)}_mismatch", text)
     if count < 4:
         raise SetupError(f"{header} names {count} of the four MOS, resistor and capacitor libraries; cannot add mismatch")
-    copy = folder / "header_mismatch.spice"
+    name = "header_mismatch.spice"
+    if seed_step:
+        changed, seeds = re.subn(
+            r"(^\.option.*\bseed\s*=\s*)(\d+)", lambda match: f"{match.group(1)}{int(match.group(2)) + seed_step}",
+            changed, flags=re.IGNORECASE | re.MULTILINE,
+        )
+        if seeds != 1:
+            raise SetupError(f"{header} sets the seed {seeds} times; cannot step it")
+        name = f"header_mismatch_{seed_step}.spice"
+    copy = folder / name
     copy.write_text(changed)
     return copy
 
@@ -132,7 +144,7 @@ def mismatch_header(header: Path, folder: Path) -> Path:
 TRANSIENT_OPTIONS = ".option reltol=1e-3\n"
 
 
-def run(name: str, body: str, may_fail: tuple[str, ...] = (), mismatch: bool = False) -> dict[str, float]:
+def run(name: str, body: str, may_fail: tuple[str, ...] = (), mismatch: bool = False, seed_step: int = 0) -> dict[str, float]:
     """Run one deck at the corner that signoff has set up and return its figures.
 
     The deck is $SIGNOFF_DIR/NAME.sp: a title line, the corner's header,
@@ -145,7 +157,7 @@ def run(name: str, body: str, may_fail: tuple[str, ...] = (), mismatch: bool = F
     folder, header, netlist = environment()
     check_spiceinit(folder)
     if mismatch:
-        header = mismatch_header(header, folder)
+        header = mismatch_header(header, folder, seed_step)
     allowed = {measure.lower() for measure in may_fail}
 
     # write the deck
@@ -184,6 +196,29 @@ def run(name: str, body: str, may_fail: tuple[str, ...] = (), mismatch: bool = F
     expected = f", {len(failed)} expected measure failure(s)" if failed else ""
     print(f"spice: {name}: {len(values)} values in {elapsed:.1f} s{expected}", file=sys.stderr, flush=True)
     return values
+
+
+# Decks that a command bench runs side by side. Two at a time halve the
+# model bench's time when its corners run alone (a planted fault's rerun),
+# and each ngspice still runs on one thread.
+WORKERS = 2
+
+
+def run_side_by_side(jobs: list, workers: int = WORKERS) -> list:
+    """Results of calls (function, argument, ...) run on worker threads, in order.
+
+    Every job runs to its end, and then the first failure, in job order, is
+    raised, so that no ngspice is left running behind the error.
+    """
+    if not jobs:
+        return []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job[0], *job[1:]) for job in jobs]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
 
 
 def require(values: dict[str, float], *names: str) -> tuple[float, ...]:
