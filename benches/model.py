@@ -2,6 +2,7 @@
 
 import csv
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,8 +13,10 @@ from qro.waveform import WaveformError, read_wrdata
 
 START_CODE = 16
 START_STEP = 8
-OFFSETS_HZ = tuple(10 ** (5 + 0.25 * step) for step in range(13))
 SETTLE_S = 24e-9
+CURVE_HZ = (1e5, 1e9)
+JITTER_FROM_HZ = (1e6, 10e6)
+LAW_TABLE = ring.ROOT / "tests" / "cases" / "model_ring_law.csv"
 
 
 def write_table(path: Path, title: str, header: list[str], rows: list[list[float]]) -> None:
@@ -24,33 +27,48 @@ def write_table(path: Path, title: str, header: list[str], rows: list[list[float
         writer.writerows([[f"{value:.6g}" for value in row] for row in rows])
 
 
-def amplitude_at(current: float, sweep: blocks.DacSweep, points: dict[int, ring.RingPoint]) -> float:
-    """Taps' peak at a tail current, interpolated in ln I between the ring transients."""
-    codes = sorted(points, key=lambda code: sweep.current[code])
-    x = np.log([sweep.current[code] for code in codes])
-    return float(np.interp(np.log(current), x, [points[code].a_v for code in codes]))
+def commit() -> str:
+    """The project's commit, marked dirty when the work tree differs from it."""
+    try:
+        result = subprocess.run(
+            ["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=ring.ROOT, capture_output=True, text=True
+        )
+    except FileNotFoundError:
+        return "unknown (no git)"
+    return result.stdout.strip() if result.returncode == 0 and result.stdout.strip() else "unknown (not a git work tree)"
+
+
+def moved_ring() -> tuple[ring.RingPoint, float]:
+    return blocks.ring_with_vref(blocks.VREF_CODE, model.VCTRL_CAL, loads=blocks.vref_loads())
 
 
 def main() -> int:
     folder, _, _ = spice.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
 
-    # Tail current against code and Vctrl
-    sweep = blocks.dac_sweep(folder)
-
-    # Ring frequency against tail current
-    points = {
-        code: ring.point(code, model.VCTRL_CAL, waveforms="ring_iq.txt" if code == START_CODE else "")
-        for code in blocks.LAW_CODES
-    }
+    # Block simulations, two side by side
+    # Tail current against code and Vctrl, the ring at the law's codes, and
+    # the ring with vref moved at one of them
+    others = [code for code in blocks.LAW_CODES if code != blocks.VREF_CODE]
+    base, moved, sweep, *rest = spice.run_side_by_side(
+        [
+            (blocks.ring_with_vref, blocks.VREF_CODE, model.VCTRL_CAL, "ring_iq.txt"),
+            (moved_ring,),
+            (blocks.dac_sweep, folder),
+        ]
+        + [(ring.point, code, model.VCTRL_CAL) for code in others]
+    )
+    points = dict(zip(others, rest))
+    points[blocks.VREF_CODE] = base[0]
     law = blocks.ring_law(sweep, {code: item.f_hz for code, item in points.items()})
+    vref_move = blocks.vref_step(base, moved)
 
     def ring_hz(code: int, vctrl: float = model.VCTRL_CAL) -> float:
         return model.frequency(code, vctrl, sweep.current, sweep.tuning, law)
 
     write_table(
         folder / "frequency_law.csv",
-        f"Ring frequency against code at Vctrl 0.6 V, model, corner {corner}",
+        f"Ring frequency against code at Vctrl 0.6 V, model, corner {corner}, commit {commit()}",
         ["code", "vctrl_v", "tail_ua", "f_hz"],
         [[code, model.VCTRL_CAL, sweep.current[code] * 1e6, ring_hz(code)] for code in range(blocks.CODES)],
     )
@@ -74,27 +92,53 @@ def main() -> int:
     up = 100 * (ring_hz(code, 0.9) - f_cal) / f_cal
 
     # Phase noise, estimates from .noise
+    # The cells' term is the specification's formula on the white density,
+    # f0 the calibrated frequency. The bias chain's and the replica loop's
+    # terms are frequency modulation, read on their spectra at each offset.
+    # df/dvbp comes from code 16 and is taken to the calibrated code as a
+    # share of f.
     noise = blocks.cell_noise(folder, code)
-    amplitude = amplitude_at(sweep.current[code], sweep, points)
+    codes = sorted(points)
+    amplitude = model.interpolate_amplitude(sweep.current[code], [sweep.current[c] for c in codes], [points[c].a_v for c in codes])
     sv = noise.sv_white()
-    pn_cell = model.cell_phase_noise(sv, amplitude)
-    pn_bias = model.bias_phase_noise(noise.si_rel_at(), law.k)
-    pn_total = model.power_sum_db(pn_cell, pn_bias)
+    df_dvbp = vref_move.df_dvbp * f_cal / vref_move.f_hz
+
+    def terms(fm: float) -> list[float]:
+        levels = [
+            model.cell_phase_noise(sv, amplitude, f_cal, fm),
+            model.bias_phase_noise(noise.si_rel_at(fm), law.k, f_cal, fm),
+            model.replica_phase_noise(noise.s_vbp_at(fm), df_dvbp, fm),
+        ]
+        return levels + [model.power_sum_db(*levels)]
+
+    pn_cell, pn_bias, pn_replica, pn_total = terms(model.FM_HZ)
     print(
-        f"model: Sv {sv:.3g} V^2/Hz (four cells at 100 MHz), A {amplitude:.3f} V, S_I/I^2 {noise.si_rel_at():.3g} /Hz at 1 MHz, "
-        f"k {law.k:.3f}: L(1 MHz) {pn_cell:.1f} dBc/Hz (cells), {pn_bias:.1f} (bias chain), {pn_total:.1f} (sum), estimates from .noise",
+        f"model: Sv {sv:.3g} V^2/Hz (four cells at 100 MHz), A {amplitude:.3f} V, f0 {f_cal / 1e9:.4f} GHz; "
+        f"S_I/I^2 {noise.si_rel_at():.3g} /Hz, k {law.k:.3f}; S_vbp {noise.s_vbp_at():.3g} V^2/Hz, "
+        f"S_rep {noise.s_rep_at():.3g} V^2/Hz, df/dvbp {df_dvbp * 1e-9:.3f} MHz/mV at 1 MHz",
         flush=True,
     )
-    curve = []
-    for fm in OFFSETS_HZ:
-        cell_level = model.cell_phase_noise(sv, amplitude, fm=fm)
-        bias_level = model.bias_phase_noise(noise.si_rel_at(fm), law.k, fm=fm)
-        curve.append([fm, cell_level, bias_level, model.power_sum_db(cell_level, bias_level)])
+    print(
+        f"model: L(1 MHz) {pn_cell:.1f} dBc/Hz (cells), {pn_bias:.1f} (bias chain), {pn_replica:.1f} (replica loop), "
+        f"{pn_total:.1f} (sum), estimates from .noise",
+        flush=True,
+    )
+    offsets = noise.frequency[noise.frequency >= CURVE_HZ[0]]
+    curve = [[fm] + terms(fm) for fm in offsets]
     write_table(
         folder / "phase_noise.csv",
         f"Phase noise against offset at code {code}, estimates from .noise, model, corner {corner}",
-        ["fm_hz", "cell_dbc", "bias_dbc", "total_dbc"],
-        curve,
+        ["fm_hz", "cell_dbc", "bias_dbc", "replica_dbc", "total_dbc"],
+        [row for row in curve if row[0] <= CURVE_HZ[1]],
+    )
+
+    # rms jitter over the three terms' sum
+    jitter = {low: model.rms_jitter(offsets, [row[-1] for row in curve], f_cal, low, f_cal / 2) for low in JITTER_FROM_HZ}
+    print(
+        "model: rms jitter to f0/2 "
+        + ", ".join(f"from {low / 1e6:g} MHz {value * 1e15:.0f} fs" for low, value in jitter.items())
+        + ", estimates from .noise",
+        flush=True,
     )
 
     # Systematic quadrature error at code 16
@@ -122,15 +166,29 @@ def main() -> int:
     spice.emit("sv_4cells", sv)
     spice.emit("a_v", amplitude)
     spice.emit("si_rel", noise.si_rel_at())
+    spice.emit("s_vbp", noise.s_vbp_at())
+    spice.emit("s_rep", noise.s_rep_at())
+    spice.emit("df_dvref_mhz_per_mv", vref_move.df_dvref * 1e-9)
+    spice.emit("dvbp_dvref", vref_move.loop_gain)
+    spice.emit("df_dvbp_mhz_per_mv", df_dvbp * 1e-9)
     spice.emit("pn_1mhz_dbc", pn_cell)
     spice.emit("pn_bias_dbc", pn_bias)
+    spice.emit("pn_replica_dbc", pn_replica)
     spice.emit("pn_total_dbc", pn_total)
+    spice.emit("jitter_1m_fs", jitter[JITTER_FROM_HZ[0]] * 1e15)
+    spice.emit("jitter_10m_fs", jitter[JITTER_FROM_HZ[1]] * 1e15)
     spice.emit("iq_taps_deg", taps_deg)
     spice.emit("iq_buffers_deg", buffers_deg)
     spice.emit("iq_systematic_deg", outputs.error_deg)
     spice.emit("buffer_delay_sigma_ps", spread.buffer_sigma_s * 1e12)
     spice.emit("cell_delay_sigma_ps", spread.cell_sigma_s * 1e12)
     spice.emit("iq_sigma_deg", iq_sigma)
+
+    # Logic bench's ring law table against this law
+    table = model.read_law_table(LAW_TABLE, corner, blocks.CODES)
+    table_pct = model.law_table_error_pct(table, [ring_hz(c) for c in range(blocks.CODES)])
+    print(f"model: {LAW_TABLE.name} lies up to {table_pct:.3f}% from this law at {corner}", flush=True)
+    spice.emit("law_table_pct", table_pct)
     return 0
 
 

@@ -1,4 +1,4 @@
-phase-noise estimates at 1 MHz from .noise of the delay cell and of the bias chain
+phase-noise estimates at 1 MHz from .noise of the delay cell, the bias chain and the replica loop
 
 * top level, above the listed blocks
 .include $ROOT/circuits/qro_top.sp
@@ -7,7 +7,7 @@ phase-noise estimates at 1 MHz from .noise of the delay cell and of the bias cha
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
-* ring for A and the current exponent
+* ring for A, f0, the current exponent and df/dvref
 * code 16 or 24 at Vctrl 0.6 V, the bias generator as an NMOS mirror
 .param high = 0
 ibias vdl nref 50u
@@ -39,80 +39,131 @@ clq clk_q 0 20f
 xld ld div_clk vdl 0 sg13g2_inv_2
 cld div_clk 0 5f
 
-* bias chain at the same code
-* The chip's generator is an ideal, noiseless 50 uA, so every noise source
-* below is the chain's own. A fifth tail copy carries its current through
-* 100 ohm, whose own noise is 2% of the tail's at 1 MHz.
-iref2 bref 0 50u
-iib vdd bib 50u
-vbc bvc 0 0.6
-vbe ben 0 {vdd}
-vbeb benb 0 0
-vb0 bd0 0 0
-vb1 bd1 0 0
-vb2 bd2 0 0
-vb3 bd3 0 {high * vdd}
-vb4 bd4 0 {vdd}
-xbdac bvbn bref bvc bvmid ben benb benb bd0 bd1 bd2 bd3 bd4 vdd 0 tail_dac
-xbrep bvbp bvbn bvmid bib ben benb vdd 0 replica_bias
-xbb1 ba1 bb1 ba1 bb1 bvbn bvbp vdd 0 dcell
-xbb2 ba2 bb2 ba2 bb2 bvbn bvbp vdd 0 dcell
-xbb3 ba3 bb3 ba3 bb3 bvbn bvbp vdd 0 dcell
-xbt tdrain bvbn 0 0 sg13_lv_nmos w=112u l=1u ng=16
-rbt tdrain tsense 100
-vbt tsense 0 dc 0.5 ac 1
+* loads that move the ring's vref alone, sized on the chain below
+rvl xdut.xrep.xloop.vref 0 1e12
+rvh vdd xdut.vmid 1e12
 
-* delay cell at balance
-* Bias, inputs and the next cell's bias come from sources set to the chain's
-* operating point, so the output noise is the cell's own. The next cell
-* loads the outputs as in the ring.
-vcn cvbn 0 0.6
-vcp cvbp 0 0.2
-vci cinp 0 dc 0.9 ac 1
-vcj cinn 0 0.9
-xcell cinp cinn coutp coutn cvbn cvbp vdd 0 dcell
-xnext coutp coutn cnp cnn cvbn cvbp vdd 0 dcell
+* bias chain and delay cell at the same code
+* The chain is wired as the top level wires it, its pins fed through
+* 1 kohm. One cell is held at balance with its outputs crossed and drives
+* the cell under test, which drives the last two. The cell under test draws
+* its supply through 1 ohm, so the noise of bsense is its own tail's
+* current. The post script sums each term's devices from the listings.
+ibg vdl bnref 50u
+xbgr bnref bnref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xbgm biref bnref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+vben bens 0 {vdd}
+rben bens ben 1k
+vbenb benbs 0 0
+rbenb benbs benb 1k
+vbfast bfasts 0 0
+rbfast bfasts bfast 1k
+vbct bvcts 0 dc 0.6 ac 1
+rbct bvcts bvctrl 1k
+rbd0 k0 bd0 1k
+rbd1 k1 bd1 1k
+rbd2 k2 bd2 1k
+rbd3 k3 bd3 1k
+rbd4 k4 bd4 1k
+xbr bib biref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xbdac bvbn biref bvctrl bvmid ben benb bfast bd0 bd1 bd2 bd3 bd4 vdd 0 tail_dac
+xbrep bvbp bvbn bvmid bib ben benb vdd 0 replica_bias
+cbwb bvbp 0 20f
+xbbal ba bb bb ba bvbn bvbp vdd 0 dcell
+xbdut bb ba bcp bcn bvbn bvbp bsense 0 dcell
+rbsense vdd bsense 1
+xbnext bcp bcn bnp bnn bvbn bvbp vdd 0 dcell
+xblast bnp bnn blp bln bvbn bvbp vdd 0 dcell
+
+* probe loads for the sizing
+rbvl xbrep.xloop.vref 0 1e12
+rbvh vdd bvmid 1e12
 
 .control
 option sparse
 
 * results, kept in the constants plot
-let vbn_op = 0
-let vbp_op = 0
 let itail_16 = 0
 let itail_24 = 0
-let sv_4cells = 0
-let si_rel = 0
+let vbn_op = 0
+let vbp_op = 0
+let vin_op = 0
+let vref_open = 0
+let vmid_open = 0
+let vref_a = 0
+let vmid_a = 0
+let vref_b = 0
+let vmid_b = 0
+let supply = 0
 let a_v = 0
 let f16 = 0
 let f24 = 0
+let f16_moved = 0
+let vbp16 = 0
+let vbp16_moved = 0
+let vref16 = 0
+let vref16_moved = 0
 
-* operating point of the chain
+* operating point of the chain at code 16, and each cell's imbalance
 op
-let vbn_now = v(bvbn)
-let vbp_now = v(bvbp)
-let vin_now = v(ba1)
-let const.vbn_op = vbn_now
-let const.vbp_op = vbp_now
-let const.itail_16 = -i(vbt)
-alter vcn dc = $&vbn_now
-alter vcp dc = $&vbp_now
-alter vci dc = $&vin_now
-alter vcj dc = $&vin_now
+let const.vbn_op = v(bvbn)
+let const.vbp_op = v(bvbp)
+let const.vin_op = v(ba)
+let const.itail_16 = (v(vdd) - v(bsense)) / 1
+let const.vref_open = v(xbrep.xloop.vref)
+let const.vmid_open = v(bvmid)
+let const.supply = v(vdd)
+let imbalance_xbbal_mv = 1e3 * (v(bb) - v(ba))
+let imbalance_xbdut_mv = 1e3 * (v(bcp) - v(bcn))
+let imbalance_xbnext_mv = 1e3 * (v(bnp) - v(bnn))
+let imbalance_xblast_mv = 1e3 * (v(blp) - v(bln))
+print imbalance_xbbal_mv imbalance_xbdut_mv imbalance_xbnext_mv imbalance_xblast_mv
 
-* cell white noise at 100 MHz, four cells
-noise v(coutp, coutn) vci lin 2 100e6 101e6
-setplot previous
-let const.sv_4cells = 4 * onoise_spectrum[0] ^ 2
+* loads that move vref by 10 mV and vmid by nothing
+* A load on vref also pulls vmid, the Vctrl pair's reference, so a second
+* load feeds vmid. The divider's transfer resistances from two probe
+* operating points give both.
+alter rbvl = 1e5
+op
+let const.vref_a = v(xbrep.xloop.vref)
+let const.vmid_a = v(bvmid)
+alter rbvl = 1e12
+alter rbvh = 1e5
+op
+let const.vref_b = v(xbrep.xloop.vref)
+let const.vmid_b = v(bvmid)
+alter rbvh = 1e12
 setplot const
+let draw_a = vref_a / 1e5
+let feed_b = (supply - vmid_b) / 1e5
+let z11 = (vref_open - vref_a) / draw_a
+let z21 = (vmid_open - vmid_a) / draw_a
+let z12 = (vref_b - vref_open) / feed_b
+let z22 = (vmid_b - vmid_open) / feed_b
+let draw = 0.01 / (z11 - z12 * z21 / z22)
+let feed = draw * z21 / z22
+let vref_load = (vref_open - 0.01) / draw
+let vmid_load = (supply - vmid_open) / feed
+print z11 z21 vref_load vmid_load
 
-* bias chain current noise at 1 MHz
-noise v(tdrain) vbt lin 2 1e6 1.01e6
+* noise runs, each with every device's share
+set filetype=ascii
+noise v(bcp, bcn) vbct dec 10 1e5 2e9 1
 setplot previous
-let const.si_rel = (onoise_spectrum[0] / 100) ^ 2 / const.itail_16 ^ 2
-setplot const
+write cell_noise.raw
+noise v(bsense) vbct dec 10 1e5 2e9 1
+setplot previous
+write tail_noise.raw
+noise v(bvbp) vbct dec 10 1e5 2e9 1
+setplot previous
+write vbp_noise.raw
+noise v(xbrep.xloop.rep) vbct dec 10 1e5 2e9 1
+setplot previous
+write rep_noise.raw
 
-* ring at code 16 for A and f
+* ring at code 16 for A, f0, vbp and vref
+* The code-24 operating point reads bsense after this save.
+save v(vdd) v(bsense) v(clk_i) v(xdut.r4p) v(xdut.r4n) v(xdut.vbp) v(xdut.xrep.xloop.vref)
 tran 4p 34n
 meas tran vsup avg v(vdd) from=1n to=2n
 let vh = 0.5 * vsup
@@ -120,14 +171,33 @@ let vd = v(xdut.r4p) - v(xdut.r4n)
 meas tran a_peak max vd from=24n to=34n
 meas tran ta when v(clk_i)=$&vh rise=1 from=24n
 meas tran tb when v(clk_i)=$&vh rise=16 from=24n
+meas tran vbp_mean avg v(xdut.vbp) from=24n to=34n
+meas tran vref_mean avg v(xdut.xrep.xloop.vref) from=24n to=34n
 let const.a_v = a_peak
 let const.f16 = 15 / (tb - ta)
+let const.vbp16 = vbp_mean
+let const.vref16 = vref_mean
 
-* ring and tail current at code 24
+* ring at code 16 with vref moved
+setplot const
+alter rvl = $&vref_load
+alter rvh = $&vmid_load
+tran 4p 34n
+meas tran vsup avg v(vdd) from=1n to=2n
+let vh = 0.5 * vsup
+meas tran ta when v(clk_i)=$&vh rise=1 from=24n
+meas tran tb when v(clk_i)=$&vh rise=16 from=24n
+meas tran vbp_mean avg v(xdut.vbp) from=24n to=34n
+meas tran vref_mean avg v(xdut.xrep.xloop.vref) from=24n to=34n
+let const.f16_moved = 15 / (tb - ta)
+let const.vbp16_moved = vbp_mean
+let const.vref16_moved = vref_mean
+
+* tail current and ring at code 24, vref back in place
 alterparam high = 1
 reset
 op
-let const.itail_24 = -i(vbt)
+let const.itail_24 = (v(vdd) - v(bsense)) / 1
 tran 4p 34n
 meas tran vsup avg v(vdd) from=1n to=2n
 let vh = 0.5 * vsup
@@ -135,18 +205,9 @@ meas tran tc when v(clk_i)=$&vh rise=1 from=24n
 meas tran td when v(clk_i)=$&vh rise=16 from=24n
 let const.f24 = 15 / (td - tc)
 
-* estimates
-* The specification's cell formula, and frequency modulation by the whole
-* chain's current noise, counted as common to the four tails (an upper bound).
 setplot const
-let f0 = 2.5e9
-let fm = 1e6
-let exponent = ln(f24 / f16) / ln(itail_24 / itail_16)
-let pn_cell_dbc = 10 * log10(sv_4cells / (2 * pi * pi * a_v ^ 2) * (f0 / fm) ^ 2)
-let pn_bias_dbc = 10 * log10((exponent * f0) ^ 2 * si_rel / (2 * fm ^ 2))
-let pn_total_dbc = 10 * log10(10 ^ (pn_cell_dbc / 10) + 10 ^ (pn_bias_dbc / 10))
 let f16_ghz = f16 / 1e9
-print vbn_op vbp_op a_v f16_ghz exponent sv_4cells si_rel pn_cell_dbc pn_bias_dbc pn_total_dbc
+print vbn_op vbp_op vin_op itail_16 itail_24 a_v f16 f24 f16_moved vbp16 vbp16_moved vref16 vref16_moved f16_ghz
 .endc
 
 .end

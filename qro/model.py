@@ -2,8 +2,10 @@
 
 from __future__ import annotations
 
+import csv
 import math
 from collections.abc import Sequence
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -102,6 +104,52 @@ def frequency(code: int, vctrl: float, dac_current, tuning: Tuning, law: RingLaw
     return ring_frequency(tail_current(code, vctrl, dac_current, tuning), law)
 
 
+def interpolate_amplitude(current: float, currents: Sequence[float], amplitudes: Sequence[float]) -> float:
+    """Taps' peak at a tail current, linear in ln I between ring transients, held at the end values."""
+    currents = _finite("tail current", currents)
+    amplitudes = _finite("tap peak", amplitudes)
+    if currents.shape != amplitudes.shape or currents.size < 2 or np.any(currents <= 0) or not current > 0:
+        raise ModelError("the amplitude needs two or more positive currents with a peak each")
+    order = np.argsort(currents)
+    return float(np.interp(math.log(current), np.log(currents[order]), amplitudes[order]))
+
+
+def read_law_table(path, corner: str, codes: int = 32) -> list[float]:
+    """Frequency at every code of one corner in a ring law table (corner,code,f_hz)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"ring law table {path} not found")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.reader(lines))
+    if not rows or [field.strip() for field in rows[0]] != ["corner", "code", "f_hz"]:
+        raise ModelError(f"{path}: header {rows[:1]}, expected corner,code,f_hz")
+    found: dict[int, float] = {}
+    for row in rows[1:]:
+        if len(row) != 3:
+            raise ModelError(f"{path}: row {row} is not corner, code, f_hz")
+        if row[0].strip() != corner:
+            continue
+        try:
+            code, value = int(row[1]), float(row[2])
+        except ValueError:
+            raise ModelError(f"{path}: row {row} is garbled") from None
+        if not 0 <= code < codes or code in found or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"{path}: row {row} is out of range, repeated or not a frequency")
+        found[code] = value
+    if len(found) != codes:
+        raise ModelError(f"{path}: corner {corner} has {len(found)} codes, not {codes}")
+    return [found[code] for code in range(codes)]
+
+
+def law_table_error_pct(table_hz: Sequence[float], law_hz: Sequence[float]) -> float:
+    """Largest distance of a table's frequencies from the law's, in percent of the law."""
+    table_hz = _finite("table frequency", table_hz)
+    law_hz = _finite("law frequency", law_hz)
+    if table_hz.shape != law_hz.shape or np.any(law_hz <= 0):
+        raise ModelError("the table and the law need one positive frequency a code each")
+    return float(np.max(np.abs(table_hz / law_hz - 1))) * 100
+
+
 # Calibration search
 
 def calibrate(ring_hz, start_code: int = 16, start_step: int = 8, phase: float = 0.0):
@@ -154,18 +202,88 @@ def agreement_pct(f_model_hz: float, f_transistor_hz: float) -> float:
 
 # Phase noise
 
-def cell_phase_noise(sv: float, amplitude: float, f0: float = F0_HZ, fm: float = FM_HZ) -> float:
-    """L(fm) = Sv / (2 pi^2 A^2) (f0 / fm)^2, in dBc/Hz."""
+# The ring's delay cells, whose own white noise adds in the cell formula
+CELLS = 4
+
+
+def four_cells(cell_density: float) -> float:
+    """Sv of the formula: the white differential density of one cell times the ring's cells."""
+    if not cell_density > 0:
+        raise ModelError(f"cell noise density {cell_density} V^2/Hz must be positive")
+    return CELLS * cell_density
+
+
+def density_at(frequency: Sequence[float], density: Sequence[float], at_hz: float) -> float:
+    """A noise spectrum read at at_hz, interpolated in log frequency and log density."""
+    frequency = _finite("noise frequency", frequency)
+    density = _finite("noise density", density)
+    if frequency.shape != density.shape or frequency.size < 2:
+        raise ModelError("a noise spectrum needs two or more points with a density each")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ModelError("noise frequencies must be positive and rise")
+    if np.any(density <= 0):
+        raise ModelError("noise densities must be positive")
+    if not frequency[0] * (1 - 1e-9) <= at_hz <= frequency[-1] * (1 + 1e-9):
+        raise ModelError(f"{at_hz:.4g} Hz lies outside the spectrum's {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    return float(np.exp(np.interp(np.log(at_hz), np.log(frequency), np.log(density))))
+
+
+def cell_phase_noise(sv: float, amplitude: float, f0: float, fm: float = FM_HZ) -> float:
+    """L(fm) = Sv / (2 pi^2 A^2) (f0 / fm)^2, in dBc/Hz, f0 the ring's own frequency."""
     if not sv > 0 or not amplitude > 0 or not f0 > 0 or not fm > 0:
         raise ModelError(f"Sv {sv}, A {amplitude}, f0 {f0} and fm {fm} must be positive")
     return 10 * math.log10(sv / (2 * math.pi**2 * amplitude**2) * (f0 / fm) ** 2)
 
 
-def bias_phase_noise(si_rel: float, k: float, f0: float = F0_HZ, fm: float = FM_HZ) -> float:
+def fm_phase_noise(sf: float, fm: float = FM_HZ) -> float:
+    """L(fm) = S_f / (2 fm^2), in dBc/Hz, for a frequency noise density S_f in Hz^2/Hz."""
+    if not sf > 0 or not fm > 0:
+        raise ModelError(f"S_f {sf} and fm {fm} must be positive")
+    return 10 * math.log10(sf / (2 * fm**2))
+
+
+def bias_phase_noise(si_rel: float, k: float, f0: float, fm: float = FM_HZ) -> float:
     """L(fm) = (k f0)^2 (S_I / I^2) / (2 fm^2), in dBc/Hz: the tail current's noise as FM."""
-    if not si_rel > 0 or not k > 0 or not f0 > 0 or not fm > 0:
-        raise ModelError(f"S_I/I^2 {si_rel}, k {k}, f0 {f0} and fm {fm} must be positive")
-    return 10 * math.log10((k * f0) ** 2 * si_rel / (2 * fm**2))
+    if not si_rel > 0 or not k > 0 or not f0 > 0:
+        raise ModelError(f"S_I/I^2 {si_rel}, k {k} and f0 {f0} must be positive")
+    return fm_phase_noise((k * f0) ** 2 * si_rel, fm)
+
+
+def replica_phase_noise(s_vbp: float, df_dvbp: float, fm: float = FM_HZ) -> float:
+    """L(fm) = (df/dvbp)^2 S_vbp / (2 fm^2), in dBc/Hz: the replica loop's own noise on vbp as FM."""
+    if not s_vbp > 0 or not math.isfinite(df_dvbp) or df_dvbp == 0:
+        raise ModelError(f"S_vbp {s_vbp} must be positive and df/dvbp {df_dvbp} finite and not zero")
+    return fm_phase_noise(df_dvbp**2 * s_vbp, fm)
+
+
+class VrefStep(NamedTuple):
+    """Two ring transients at one code, vref moved by a load on the divider in the second."""
+
+    f_hz: float
+    f_moved_hz: float
+    vref_v: float
+    vref_moved_v: float
+    vbp_v: float
+    vbp_moved_v: float
+
+    @property
+    def df_dvref(self) -> float:
+        return self._slope(self.f_moved_hz - self.f_hz, self.vref_moved_v - self.vref_v, "vref")
+
+    @property
+    def df_dvbp(self) -> float:
+        return self._slope(self.f_moved_hz - self.f_hz, self.vbp_moved_v - self.vbp_v, "vbp")
+
+    @property
+    def loop_gain(self) -> float:
+        """dvbp/dvref of the closed replica loop at DC."""
+        return self._slope(self.vbp_moved_v - self.vbp_v, self.vref_moved_v - self.vref_v, "vref")
+
+    @staticmethod
+    def _slope(rise: float, run: float, name: str) -> float:
+        if not math.isfinite(rise) or not math.isfinite(run) or abs(run) < 1e-4:
+            raise ModelError(f"{name} moved by {run * 1e3:.3g} mV between the transients, too little to read a slope")
+        return rise / run
 
 
 def power_sum_db(*levels_db: float) -> float:
@@ -173,6 +291,37 @@ def power_sum_db(*levels_db: float) -> float:
     if not levels_db:
         raise ModelError("no levels to add")
     return 10 * math.log10(sum(10 ** (level / 10) for level in levels_db))
+
+
+def rms_jitter(fm: Sequence[float], level_dbc: Sequence[float], f0: float, f_low: float, f_high: float) -> float:
+    """rms jitter in seconds from L(fm) integrated over f_low to f_high.
+
+    Between two points L follows a power law, which is exact for the
+    1/fm^2 and 1/fm^3 parts. sigma_phi^2 = 2 * integral of L, and the
+    jitter is sigma_phi / (2 pi f0).
+    """
+    fm = _finite("offset", fm)
+    level = _finite("phase noise", level_dbc)
+    if fm.shape != level.shape or fm.size < 2 or np.any(np.diff(fm) <= 0) or fm[0] <= 0:
+        raise ModelError("the phase noise curve needs two or more rising, positive offsets with a level each")
+    if not f0 > 0 or not fm[0] * (1 - 1e-9) <= f_low < f_high <= fm[-1] * (1 + 1e-9):
+        raise ModelError(f"band {f_low:.4g} to {f_high:.4g} Hz lies outside the curve's {fm[0]:.4g} to {fm[-1]:.4g} Hz")
+
+    # cut the curve to the band
+    log_level = np.log(10 ** (level / 10))
+    edges = np.log([f_low, f_high])
+    x = np.log(fm)
+    x = np.concatenate([[edges[0]], x[(x > edges[0] + 1e-9) & (x < edges[1] - 1e-9)], [edges[1]]])
+    y = np.interp(x, np.log(fm), log_level)
+
+    # integrate each power-law piece
+    total = 0.0
+    for x1, x2, y1, y2 in zip(x[:-1], x[1:], y[:-1], y[1:]):
+        slope = (y2 - y1) / (x2 - x1)
+        start = math.exp(x1 + y1)
+        span = x2 - x1
+        total += start * span if abs(slope + 1) < 1e-9 else start * (math.exp((slope + 1) * span) - 1) / (slope + 1)
+    return math.sqrt(2 * total) / (2 * math.pi * f0)
 
 
 # Quadrature

@@ -115,6 +115,7 @@ def phase_noise_plot(spec: Path, out: Path) -> None:
         offset = [fm / 1e6 for fm in curve["fm_hz"]]
         axes.semilogx(offset, curve["cell_dbc"], style, color="tab:blue", label=f"cells, {corner}")
         axes.semilogx(offset, curve["bias_dbc"], style, color="tab:orange", label=f"bias chain, {corner}")
+        axes.semilogx(offset, curve["replica_dbc"], style, color="tab:green", label=f"replica loop, {corner}")
         axes.semilogx(offset, curve["total_dbc"], style, color="black", label=f"sum, {corner}")
     axes.plot([1], [-85], "v", color="red", label="limit at 1 MHz")
     axes.set_xlabel("offset (MHz)")

@@ -10,21 +10,23 @@ from qro import blocks, model, spice
 
 def test_cell_phase_noise_on_hand_numbers():
     # 6.4e-17 / (2 pi^2 0.2^2) * 2500^2 = 5.066e-10, or -92.95 dBc/Hz
-    assert model.cell_phase_noise(6.4e-17, 0.2) == pytest.approx(-92.953, abs=0.01)
+    assert model.cell_phase_noise(6.4e-17, 0.2, 2.5e9) == pytest.approx(-92.953, abs=0.01)
 
 
-def test_cell_phase_noise_scales_with_swing_and_offset():
-    base = model.cell_phase_noise(6.4e-17, 0.2)
-    assert model.cell_phase_noise(6.4e-17, 0.1) - base == pytest.approx(6.02, abs=0.01)
-    assert model.cell_phase_noise(6.4e-17, 0.2, fm=10e6) - base == pytest.approx(-20.0, abs=1e-9)
+def test_cell_phase_noise_scales_with_swing_offset_and_frequency():
+    base = model.cell_phase_noise(6.4e-17, 0.2, 2.5e9)
+    assert model.cell_phase_noise(6.4e-17, 0.1, 2.5e9) - base == pytest.approx(6.02, abs=0.01)
+    assert model.cell_phase_noise(6.4e-17, 0.2, 2.5e9, fm=10e6) - base == pytest.approx(-20.0, abs=1e-9)
+    # f0 is the ring's own frequency: 2.6 GHz reads 20 log(2.6 / 2.5) = 0.34 dB higher
+    assert model.cell_phase_noise(6.4e-17, 0.2, 2.6e9) - base == pytest.approx(0.3407, abs=1e-3)
 
 
 def test_bias_phase_noise_on_hand_numbers():
     # (0.7 * 2.5e9)^2 * 1e-15 / (2 * 1e12) = 1.531e-9, or -88.15 dBc/Hz
-    assert model.bias_phase_noise(1e-15, 0.7) == pytest.approx(-88.149, abs=0.01)
+    assert model.bias_phase_noise(1e-15, 0.7, 2.5e9) == pytest.approx(-88.149, abs=0.01)
 
 
-@pytest.mark.parametrize("bad", [(0.0, 0.2), (-1e-17, 0.2), (6.4e-17, 0.0), (math.nan, 0.2)])
+@pytest.mark.parametrize("bad", [(0.0, 0.2, 2.5e9), (-1e-17, 0.2, 2.5e9), (6.4e-17, 0.0, 2.5e9), (math.nan, 0.2, 2.5e9), (6.4e-17, 0.2, 0.0)])
 def test_phase_noise_rejects_bad_inputs(bad):
     with pytest.raises(model.ModelError):
         model.cell_phase_noise(*bad)
@@ -145,8 +147,9 @@ def test_dac_sweep_with_missing_codes_fails(tmp_path, monkeypatch):
 
 def test_missing_noise_output_fails(tmp_path, monkeypatch):
     values = {"itail": 2e-3, "vbn_op": 0.6, "vbp_op": 0.3, "vin_op": 0.9}
+    values.update({f"imbalance_{cell}_mv": 0.0 for cell, _, _ in blocks.BALANCE_NODES})
     monkeypatch.setattr(spice, "run", lambda name, body, may_fail=(): values)
-    with pytest.raises(ValueError, match="cell_noise.txt"):
+    with pytest.raises(ValueError, match="cell_noise.raw"):
         blocks.cell_noise(tmp_path, 16)
 
 
@@ -180,6 +183,21 @@ def test_mismatch_header_switches_every_library(tmp_path):
     text = spice.mismatch_header(header, tmp_path).read_text()
     assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text
     assert "cap_wcs_mismatch_mismatch" not in text and ".temp 105" in text
+
+
+def test_mismatch_header_steps_the_seed_into_its_own_file(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(
+        ".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerMOShv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n"
+        ".lib /kit/cornerCAP.lib cap_typ\n.option seed=7 method=gear reltol=1e-4\n"
+    )
+    first = spice.mismatch_header(header, tmp_path)
+    second = spice.mismatch_header(header, tmp_path, seed_step=1)
+    assert first != second
+    assert "seed=7 " in first.read_text() and "seed=8 " in second.read_text()
+    header.write_text(header.read_text().replace("seed=7 ", ""))
+    with pytest.raises(spice.SetupError, match="seed"):
+        spice.mismatch_header(header, tmp_path, seed_step=1)
 
 
 def test_mismatch_header_without_libraries_fails(tmp_path):
