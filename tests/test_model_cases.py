@@ -18,11 +18,13 @@ def frequency(corner: str, code: int) -> float:
     return BASE_HZ[corner] * (1 + 0.01 * (code - 16))
 
 
-def write_laws(folder: Path, corners=model_cases.CORNERS) -> None:
+def write_laws(folder: Path, corners=model_cases.CORNERS, commits=None) -> None:
     for corner in corners:
         path = folder / corner / "frequency_law.csv"
         path.parent.mkdir(parents=True)
-        lines = [f"# Ring frequency against code at Vctrl 0.6 V, test law, corner {corner}", "code,vctrl_v,tail_ua,f_hz"]
+        commit = (commits or {}).get(corner, "0123abcd4567")
+        title = f"# Ring frequency against code at Vctrl 0.6 V, test law, corner {corner}, commit {commit}"
+        lines = [title, "code,vctrl_v,tail_ua,f_hz"]
         lines += [f"{code},0.6,{800 + 20 * code:.6g},{frequency(corner, code):.6g}" for code in range(32)]
         path.write_text("\n".join(lines) + "\n")
 
@@ -33,9 +35,9 @@ def edit(path: Path, old: str, new: str) -> None:
     path.write_text(text.replace(old, new, 1))
 
 
-def build(folder: Path, table: Path) -> int:
+def build(folder: Path, table: Path, *extra: str) -> int:
     print(f"building {table} from {folder}", flush=True)
-    return model_cases.main([str(folder), "--out", str(table)])
+    return model_cases.main([str(folder), "--out", str(table), *extra])
 
 
 def test_good_set_makes_the_table(tmp_path):
@@ -45,7 +47,8 @@ def test_good_set_makes_the_table(tmp_path):
 
     lines = table.read_text().splitlines()
     comments = [line for line in lines if line.startswith("#")]
-    assert "scripts/model_cases.py" in comments[1] and str(tmp_path / "model") in comments[1]
+    assert "scripts/model_cases.py" in comments[1] and "the signoff run in" in comments[1]
+    assert str(tmp_path / "model") in comments[2] and "at commit 0123abcd4567" in comments[2]
     rows = [line.split(",") for line in lines if not line.startswith("#")]
     assert rows[0] == ["corner", "code", "f_hz"]
     assert len(rows) == 1 + 4 * 32
@@ -91,4 +94,25 @@ def test_garbled_law_fails(tmp_path, capsys, old, new, message):
     assert build(tmp_path / "model", table) == 1
     error = capsys.readouterr().err
     assert message in error and "typ" in error
+    assert not table.exists()
+
+
+def test_table_names_the_run(tmp_path):
+    write_laws(tmp_path / "model")
+    table = tmp_path / "law.csv"
+    assert build(tmp_path / "model", table, "--run", "CI on a clean clone") == 0
+    assert "files of CI on a clean clone," in table.read_text()
+
+
+@pytest.mark.parametrize(
+    "commits, message",
+    [({"ss_hot": "feedbeef0000"}, "different commits"), ({"ff_cold": ""}, "names no commit")],
+)
+def test_corners_without_one_commit_fail(tmp_path, capsys, commits, message):
+    write_laws(tmp_path / "model", commits=commits)
+    if commits.get("ff_cold") == "":
+        edit(tmp_path / "model" / "ff_cold" / "frequency_law.csv", ", commit \n", "\n")
+    table = tmp_path / "law.csv"
+    assert build(tmp_path / "model", table) == 1
+    assert message in capsys.readouterr().err
     assert not table.exists()
