@@ -47,8 +47,8 @@ def test_good_set_makes_the_table(tmp_path):
 
     lines = table.read_text().splitlines()
     comments = [line for line in lines if line.startswith("#")]
-    assert "scripts/model_cases.py" in comments[1] and "the signoff run in" in comments[1]
-    assert str(tmp_path / "model") in comments[2] and "at commit 0123abcd4567" in comments[2]
+    assert "scripts/model_cases.py" in comments[1] and f"the signoff run in {tmp_path / 'model'}" in comments[1]
+    assert "at commit 0123abcd4567" in comments[2]
     rows = [line.split(",") for line in lines if not line.startswith("#")]
     assert rows[0] == ["corner", "code", "f_hz"]
     assert len(rows) == 1 + 4 * 32
