@@ -104,7 +104,9 @@ xrep vbp vbn vmid ib en enb vdd 0 replica_bias
 cwb vbp 0 20f
 
 * cells
+* held at balance, outputs crossed
 xbal ba bb bb ba vbn vbp vdd 0 dcell
+* under test, its supply through 1 ohm
 xdut bb ba cp cn vbn vbp vsense 0 dcell
 rsense vdd vsense 1
 xnext cp cn np nn vbn vbp vdd 0 dcell
@@ -199,10 +201,14 @@ def device_noise(plot: RawPlot) -> dict[str, np.ndarray]:
     """
     names = {name for name in plot.names if name.startswith("onoise_") and name != "onoise_spectrum"}
     devices = {}
+    columns = {}
+    for index, name in enumerate(plot.names):
+        columns.setdefault(name, index)
     for name in names:
-        if any(name.startswith(other + "_") for other in names if other != name):
+        cuts = [place for place, letter in enumerate(name) if letter == "_" and place > len("onoise_")]
+        if any(name[:place] in names for place in cuts):
             continue
-        devices[name[len("onoise_"):]] = plot[name] ** 2
+        devices[name[len("onoise_"):]] = plot.data[:, columns[name]] ** 2
     if not devices:
         raise spice.SimulationError(f"{plot.path}: no device shares; run .noise with a summary count")
     total = plot["onoise_spectrum"] ** 2
