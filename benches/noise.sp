@@ -69,7 +69,9 @@ xbr bib biref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xbdac bvbn biref bvctrl bvmid ben benb bfast bd0 bd1 bd2 bd3 bd4 vdd 0 tail_dac
 xbrep bvbp bvbn bvmid bib ben benb vdd 0 replica_bias
 cbwb bvbp 0 20f
+* held at balance, outputs crossed
 xbbal ba bb bb ba bvbn bvbp vdd 0 dcell
+* under test, its supply through 1 ohm
 xbdut bb ba bcp bcn bvbn bvbp bsense 0 dcell
 rbsense vdd bsense 1
 xbnext bcp bcn bnp bnn bvbn bvbp vdd 0 dcell
@@ -162,6 +164,9 @@ setplot previous
 write rep_noise.raw
 
 * ring at code 16 for A, f0, vbp and vref
+* The transients ease reltol to 1e-3, as the other whole-circuit transients
+* do; the operating points and noise runs above keep 1e-4.
+option reltol=1e-3
 * The code-24 operating point reads bsense after this save.
 save v(vdd) v(bsense) v(clk_i) v(xdut.r4p) v(xdut.r4n) v(xdut.vbp) v(xdut.xrep.xloop.vref)
 tran 4p 34n
@@ -196,8 +201,10 @@ let const.vref16_moved = vref_mean
 * tail current and ring at code 24, vref back in place
 alterparam high = 1
 reset
+option reltol=1e-4
 op
 let const.itail_24 = (v(vdd) - v(bsense)) / 1
+option reltol=1e-3
 tran 4p 34n
 meas tran vsup avg v(vdd) from=1n to=2n
 let vh = 0.5 * vsup
