@@ -339,6 +339,100 @@ would carry. The sum with the cells' own noise stays within -85 dBc/Hz at
 every corner (-87.0 dBc/Hz at worst), and the row stands in
 ``signoff/pending``.
 
+Replica loop noise on vbp
+-------------------------
+
+The phase-noise sum counted the cells and the bias chain only. The replica
+loop holds its half cell's output at vref by moving vbp, so the noise of
+the replica's own devices reaches vbp inside the loop's bandwidth, and vbp
+sets the load of every cell in the ring at once. The noise estimate now
+carries it as a third term: the replica's devices' share of the noise on
+vbp from a closed-loop .noise of the chain, times the ring's df/dvbp, taken
+as frequency modulation.
+
+df/dvbp is read from two ring transients at code 16, the second with vref
+pulled down 10 mV by a load on the divider. A load on vref alone also
+pulled vmid, the Vctrl pair's reference, which moved the tail current:
+10 mV on vref then moved vbp by only -0.05 mV and f by -5.2 MHz, most of it
+through vmid (``model`` bench through ``signoff sim``, typ). A second load
+now feeds vmid from vdd, both sized from the divider's transfer resistances
+at three operating points, so that vmid stays put. With vmid held, 10 mV on
+vref moves vbp by +2.73 mV and f by -23.1 MHz, so df/dvbp is -8.5 MHz/mV at
+code 16 (typ).
+
+The term is large. At the calibrated code at typ the replica's devices put
+1.7e-15 V^2/Hz on vbp at 1 MHz, 96% of it the flicker noise of the replica's
+vbp-biased load (xr4, 7.5 um by 0.13 um). The loop moves vbp by that
+device's gate-referred noise to hold its output, and the eight loads of the
+ring follow it together. The OTA's four devices give 0.6% to 2.7% of the
+vbp noise over the corners and the vref divider under 0.1%, so filtering
+vref alone would not move the term. This gives -72.4 dBc/Hz at 1 MHz, against
+-91.5 dBc/Hz for the cells and -89.4 dBc/Hz for the bias chain, and the sum
+of the three is -72.3 dBc/Hz, so pn_total_estimate is missed by 13 dB.
+The model's figures at the calibrated code (``model`` bench through
+``signoff sim`` at the four corners, one after another), with the rms
+jitter of the sum from 1 MHz and from 10 MHz to f0/2:
+
+.. csv-table::
+   :header: "Corner", "Cells (dBc/Hz)", "Bias chain", "Replica loop", "Sum", "df/dvbp (MHz/mV)", "Jitter from 1 MHz (ps)", "from 10 MHz (ps)"
+
+   "typ", "-91.5", "-89.4", "-72.4", "-72.3", "-8.2", "15.7", "2.05"
+   "ss_hot", "-90.0", "-90.8", "-71.5", "-71.4", "-6.8", "17.6", "2.08"
+   "ff_cold", "-92.7", "-88.7", "-72.5", "-72.3", "-10.9", "15.6", "2.04"
+   "ss_cold", "-92.3", "-89.6", "-74.3", "-74.1", "-7.6", "13.0", "1.74"
+
+The noise bench makes the same estimate at code 16, with f0 the ring's own
+frequency there (``noise`` bench through ``signoff sim`` at the four
+corners):
+
+.. csv-table::
+   :header: "Corner", "Cells (dBc/Hz)", "Bias chain", "Replica loop", "Sum", "df/dvref (MHz/mV)", "dvbp/dvref", "df/dvbp (MHz/mV)"
+
+   "typ", "-91.4", "-89.4", "-71.9", "-71.8", "2.31", "-0.27", "-8.5"
+   "ss_hot", "-89.8", "-91.1", "-71.9", "-71.8", "2.52", "-0.38", "-6.7"
+   "ff_cold", "-92.7", "-88.7", "-72.0", "-71.8", "2.10", "-0.19", "-11.3"
+   "ss_cold", "-92.2", "-89.5", "-73.2", "-73.0", "2.53", "-0.31", "-8.2"
+
+Note that the cells' term is the formula's, on the cells' white noise. The
+flicker noise of each cell's own vbp-biased loads moves the delay as the
+replica's does, but each load alone, so it is counted in none of the three
+terms.
+
+Not fixed here: the replica and vbp belong to the circuits. The term falls
+with the gate area of the replica's load (by about 10 dB for ten times the area)
+and with any filter between vbp and the ring's loads that the replica's
+own load does not sit behind. Such a filter would slow the swing's
+response to a code step, so it would need a bypass until cal_done, as the
+DAC's reference filter has.
+
+Noise decks with straight ties
+------------------------------
+
+The noise bench and the model's noise deck held three cells at balance with
+each output tied to the input of the same sign, a cross-coupled pair that
+latches when mismatch tips it. Both decks now hold one cell at balance with
+its outputs crossed (xc a b b a), let it drive the cell under test, and load
+that cell with the next two as in the ring. Every cell's imbalance is
+printed; all four read 0.000 mV at the four corners with no mismatch.
+
+The cell under test also had its bias and inputs from ideal sources set to
+the chain's operating point, and the tail noise came from a fifth tail
+device typed into the deck with its drain held at 0.5 V. The chain is now
+wired as the top level wires it, with the bias generator as an NMOS mirror
+and every pin through 1 kohm. ngspice lists each device's share of a .noise
+output, so each term sums its own devices: the cell term the cell under
+test's, the bias term every device of the chain in the current that the
+cell under test draws from its supply through 1 ohm, and the replica term
+the replica loop's and its bias mirror's. The generator, the source
+resistors and the sense resistor are left out of every term.
+
+With the tail noise taken from a cell's own tail, and the current exponent
+from that tail's current at codes 16 and 24, the bias chain's estimate moved
+from -89.4, -90.3, -88.7 and -90.2 dBc/Hz (typ, ss_hot, ff_cold, ss_cold,
+CI signoff run) to -89.4, -91.1, -88.7 and -89.5 dBc/Hz (``noise`` bench
+through ``signoff sim``). The exponent at typ reads 0.69 where the typed-in
+tail gave 0.73. pn_bias_estimate stays missed against -92 dBc/Hz.
+
 vbp window over the corners
 ---------------------------
 
@@ -728,3 +822,32 @@ there were 69 MOS with the kit gates'. The ``div4`` bench's ratios stay within 4
 and 4 GHz at all four corners, the analog power at typ fell from 19.44 mW to
 18.89 mW (``startup`` bench), and the startup bench at typ ran in 273 s
 against 333 s (``signoff sim``, one corner each).
+
+Model bench time
+----------------
+
+The model bench took 5.4 minutes at typ (``signoff sim``, with the noise
+bench running beside it), and the planted tap-load fault reruns it at the
+four corners after the spec check, which made that part of CI 7 to 8.5
+minutes long. Most of the time went to three ring transients of about 50 s
+each and the mismatch copies' transient of 120 s. The bench now runs its
+decks two at a time: the DAC's operating points, the ring at codes 0, 16
+and 31 and the ring with vref moved share two lanes, and the mismatch
+copies run as two decks of six, the second on the next seed. The copies'
+transient is 8 ns with the delays read after 4 ns, where it was 12 ns
+from 6 ns; over the same 12 copies at typ the sigmas moved by under 0.1%.
+The second deck's seed draws six new copies, so the spread's figures moved
+as a new draw would: at typ the buffer's delay sigma from 1.09 to 1.25 ps
+and the cell's from 0.75 to 0.61 ps, and the I/Q sigma from 1.55 to 1.69
+degrees (``model`` bench through ``signoff sim``, typ).
+In ``signoff sim`` of the model at the four corners one after another, on a
+machine that other simulations kept five to seven cores busy, the bench took
+11.7 minutes, about 2.9 minutes a corner, with 22 minutes of processor time
+(5.5 a corner). The processor time is about what it was, since a fourth ring
+transient (vref moved) came in as the copies' transient shrank, so the spec
+check gains little, while the planted fault's rerun, whose four corners run
+at once on otherwise idle cores, should take about half its 7 to 8.5 minutes.
+That rerun was not timed here. The noise bench took 3.6 minutes at typ on the
+same busy machine, against 2.8 minutes before (``signoff sim``): it runs a
+third ring transient for df/dvref, and its three transients now ease reltol
+to 1e-3, which moved f at code 16 and 24 by under 0.001%.
