@@ -396,7 +396,10 @@ corners):
 Note that the cells' term is the formula's, on the cells' white noise. The
 flicker noise of each cell's own vbp-biased loads moves the delay as the
 replica's does, but each load alone, so it is counted in none of the three
-terms.
+terms. An estimate by reading, not a run: each of the eight ring loads has
+four times the replica load's area and an eighth of the ring's vbp
+sensitivity, so together they would come about 15 dB below the replica
+term, near -87 dBc/Hz at typ.
 
 Not fixed here: the replica and vbp belong to the circuits. The term falls
 with the gate area of the replica's load (by about 10 dB for ten times the area)
