@@ -145,7 +145,11 @@ let z22 = (vmid_b - vmid_open) / feed_b
 let draw = 0.01 / (z11 - z12 * z21 / z22)
 let feed = draw * z21 / z22
 let vref_load = (vref_open - 0.01) / draw
-let vmid_load = (supply - vmid_open) / feed
+* A vmid that the vref load does not reach needs no second load.
+let vmid_load = 1e12
+if abs(z21) > 1e-3 * z11
+  let vmid_load = (supply - vmid_open) / feed
+end
 print z11 z21 vref_load vmid_load
 
 * noise runs, each with every device's share

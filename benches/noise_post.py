@@ -13,6 +13,8 @@ GROUPS = blocks.Groups(
     ("xbrep", "xbr"),
     ("xbdac", "xbrep", "xbr", "xbbal", "xbdut", "xbnext", "xblast"),
 )
+# The deck's loads pull vref down by 10 mV
+VREF_STEP_V = 0.01
 VALUES = (
     "itail_16", "itail_24", "vbn_op", "vbp_op", "vin_op", "a_v", "f16", "f24",
     "f16_moved", "vbp16", "vbp16_moved", "vref16", "vref16_moved",
@@ -36,6 +38,7 @@ def terms(folder: Path) -> dict[str, float]:
         raise model.ModelError(f"code 24 must carry more current and run faster than code 16: {itail_24}, {itail_16} A, {f24}, {f16} Hz")
     exponent = math.log(f24 / f16) / math.log(itail_24 / itail_16)
     move = model.VrefStep(f16, f16_moved, vref16, vref16_moved, vbp16, vbp16_moved)
+    move.check(-VREF_STEP_V, VREF_STEP_V / 2)
 
     # Terms at 1 MHz, f0 the ring's own frequency at code 16
     sv = noise.sv_white()

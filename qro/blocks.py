@@ -375,7 +375,11 @@ let z22 = (vmid_b - vmid_open) / feed_b
 let draw = {VREF_STEP_V} / (z11 - z12 * z21 / z22)
 let feed = draw * z21 / z22
 let vref_load = (vref_open - {VREF_STEP_V}) / draw
-let vmid_load = (supply - vmid_open) / feed
+* A vmid that the vref load does not reach needs no second load.
+let vmid_load = 1e12
+if abs(z21) > 1e-3 * z11
+  let vmid_load = (supply - vmid_open) / feed
+end
 print vref_open vmid_open z11 z21 z12 z22 vref_load vmid_load
 .endc
 """
@@ -424,6 +428,7 @@ def ring_with_vref(code: int, vctrl: float, waveforms: str = "", loads: tuple[fl
 def vref_step(base: tuple[ring.RingPoint, float], moved: tuple[ring.RingPoint, float]) -> model.VrefStep:
     (point, vref), (moved_point, moved_vref) = base, moved
     step = model.VrefStep(point.f_hz, moved_point.f_hz, vref, moved_vref, point.vbp_v, moved_point.vbp_v)
+    step.check(-VREF_STEP_V, VREF_STEP_V / 2)
     print(
         f"model: vref {1e3 * (moved_vref - vref):+.2f} mV moves f by {1e-6 * (moved_point.f_hz - point.f_hz):+.2f} MHz "
         f"and vbp by {1e3 * (moved_point.vbp_v - point.vbp_v):+.2f} mV: df/dvref {step.df_dvref * 1e-9:.3f} MHz/mV, "

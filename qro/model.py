@@ -266,6 +266,12 @@ class VrefStep(NamedTuple):
     vbp_v: float
     vbp_moved_v: float
 
+    def check(self, step_v: float, tolerance_v: float) -> None:
+        """The move of vref must be the one that the loads were sized for."""
+        moved = self.vref_moved_v - self.vref_v
+        if not abs(moved - step_v) <= tolerance_v:
+            raise ModelError(f"vref moved by {moved * 1e3:.3g} mV, not the {step_v * 1e3:.3g} mV that its loads were sized for")
+
     @property
     def df_dvref(self) -> float:
         return self._slope(self.f_moved_hz - self.f_hz, self.vref_moved_v - self.vref_v, "vref")

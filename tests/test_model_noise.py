@@ -432,6 +432,21 @@ def test_noise_bench_without_a_value_fails(tmp_path):
         noise_post.terms(tmp_path)
 
 
+def test_noise_bench_with_vref_moved_too_little_fails(tmp_path):
+    bench_folder(tmp_path, dict(RUN_LOG, vref16_moved=0.798))
+    with pytest.raises(model.ModelError, match="sized for"):
+        noise_post.terms(tmp_path)
+
+
+def test_vref_move_is_checked_against_its_step():
+    move = model.VrefStep(2.6e9, 2.577e9, 0.80, 0.79, 0.300, 0.3025)
+    move.check(-0.01, 0.005)
+    with pytest.raises(model.ModelError, match="sized for"):
+        move.check(0.01, 0.005)
+    with pytest.raises(model.ModelError, match="sized for"):
+        move.check(-0.02, 0.005)
+
+
 def test_noise_bench_with_code_24_slower_fails(tmp_path):
     bench_folder(tmp_path, dict(RUN_LOG, f24=2.4e9))
     with pytest.raises(model.ModelError, match="code 24"):
