@@ -6,8 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from qro import blocks, model, phase, ring, spice
 from qro.waveform import WaveformError, read_wrdata
 
