@@ -451,3 +451,45 @@ def test_noise_bench_with_code_24_slower_fails(tmp_path):
     bench_folder(tmp_path, dict(RUN_LOG, f24=2.4e9))
     with pytest.raises(model.ModelError, match="code 24"):
         noise_post.terms(tmp_path)
+
+
+# vref loads and the ring deck's vref read
+
+def test_vref_loads_must_be_read_and_positive(monkeypatch):
+    values = {"vref_load": 3.2e4, "vmid_load": -1.0, "z11": 874.0, "z21": 681.0}
+    monkeypatch.setattr(spice, "run", lambda name, body, may_fail=(): values)
+    with pytest.raises(spice.SimulationError, match="positive"):
+        blocks.vref_loads()
+    monkeypatch.setattr(spice, "run", lambda name, body, may_fail=(): {"vref_load": 3.2e4})
+    with pytest.raises(spice.SimulationError, match="vmid_load"):
+        blocks.vref_loads()
+
+
+def test_vref_loads_sit_on_the_divider(monkeypatch):
+    decks = []
+
+    def run(name, body, may_fail=()):
+        decks.append(body)
+        return {"vref_load": 3.2e4, "vmid_load": 3.4e4, "z11": 874.0, "z21": 681.0}
+
+    monkeypatch.setattr(spice, "run", run)
+    assert blocks.vref_loads() == (3.2e4, 3.4e4)
+    assert "rvl xrep.xloop.vref 0 1e9" in decks[0] and "rvh vdd vmid 1e9" in decks[0]
+
+
+def test_ring_deck_without_its_print_line_fails(monkeypatch):
+    monkeypatch.setattr(blocks.ring, "frequency_deck", lambda code, vctrl, waveforms="": ".control\ntran 4p 34n\n.endc\n")
+    with pytest.raises(spice.SetupError, match="vref read"):
+        blocks.ring_with_vref(16, 0.6)
+
+
+def test_ring_deck_with_loads_names_both_nodes(monkeypatch):
+    decks = {}
+    values = {"f_ghz": 2.57, "vbp_v": 0.3036, "rep_error_mv": 8.8, "a_v": 0.19, "vref_v": 0.7949}
+    monkeypatch.setattr(blocks.ring, "frequency_deck", lambda code, vctrl, waveforms="": f".control\n{blocks.VREF_PRINT}.endc\n")
+    monkeypatch.setattr(spice, "run", lambda name, body, may_fail=(): decks.setdefault(name, body) and values)
+    point, vref = blocks.ring_with_vref(16, 0.6, loads=(3.2e4, 3.4e4))
+    assert vref == pytest.approx(0.7949) and point.f_hz == pytest.approx(2.57e9)
+    deck = decks["ring_c16_v600_vref"]
+    assert "rvl xdut.xrep.xloop.vref 0 32000" in deck and "rvh vdd xdut.vmid 34000" in deck
+    assert "print f_ghz vbp_v rep_error_mv a_v vref_v" in deck
