@@ -25,14 +25,14 @@ xfast fast settled cal_done vdd vss sg13g2_nand2_1
 * block biases
 * 50 uA each, mirrored 1:1 from the reference diode. The reference keeps
 * the chip's 50 uA while en is low, so the DAC's filtered unit gates hold
-* their level and the ring restarts within the 20 ns. Each branch is
-* switched off in its drain.
-xbr ibrs iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+* their level and the ring restarts within the 20 ns. So does the
+* replica's branch, which holds vbp at its level. The other branches are
+* switched off in their drains.
+xbr ibr iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xbd ibds iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xbm ibms iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xbi ibis iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xbq ibqs iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
-xsbr ibr enb ibrs vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xsbd ibd enb ibds vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xsbm ibm enb ibms vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xsbi ibi enb ibis vdd sg13_lv_pmos w=4u l=0.13u ng=2

@@ -15,15 +15,16 @@ xr4 rep vbp vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1
 xr5 vdd vss rtail vss sg13_lv_nmos w=32u l=0.13u ng=8
 
 * swing reference divider
-* 32 kohm of rsil from vdd, taps at 0.67 VDD (vref), 0.6 VDD (vhold) and
+* 4 kohm of rsil from vdd, taps at 0.67 VDD (vref), 0.6 VDD (vhold) and
 * 0.525 VDD (vmid, the Vctrl pair's reference in tail_dac).
 * A swing of 0.33 VDD buys cell gain at ss_hot for 18 mV of tail headroom.
-* The divider stays on while en is low, 38 uA at typ, so vmid and the OTA's
-* hold level need no recovery at en. Its taps drive only gates.
-xd1 vdd vref vss rsil w=0.5u l=754.4u
-xd2 vref vhold vss rsil w=0.5u l=160u
-xd3 vhold vmid vss rsil w=0.5u l=171.6u
-xd4 vmid vss vss rsil w=0.5u l=1200u
+* The divider stays on while en is low, so vmid and the hold level are in
+* place at en; at 32 kohm vmid took 40 ns to recover from the kick of the
+* Vctrl pair's gate at en.
+xd1 vdd vref vss rsil w=1u l=188.6u
+xd2 vref vhold vss rsil w=1u l=40u
+xd3 vhold vmid vss rsil w=1u l=42.9u
+xd4 vmid vss vss rsil w=1u l=300u
 * vref split 2:1 between the rails as the divider splits the supply, so a
 * fast supply step moves vref as a slow one does
 xcm vmid vss cap_cmim w=10u l=10u
@@ -59,8 +60,9 @@ xf1 vdd oout vbp vss sg13_lv_nmos w=24u l=0.13u ng=6
 xf2 vbp ib vss vss sg13_lv_nmos w=30u l=1u ng=6
 
 * hold while disabled
-* With en low the OTA and the follower's sink are off, and the OTA output is
-* tied to vhold, so vbp waits a threshold below it, near its working level.
+* With en low the OTA is off and its output is tied to vhold, while the
+* follower keeps running, so vbp waits near its working level and needs no
+* slewing at en.
 xh1 oout enb vhold vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * wire loads

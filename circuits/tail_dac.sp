@@ -111,11 +111,11 @@ xrr sr tn vss rsil w=1u l=14u
 * must not follow a supply step either. vmid comes from a divider of the
 * supply, so it is filtered to vss with a pole well below 1 MHz, bypassed
 * like the unit gates until the calibration is done. The pseudo-resistor
-* is a few Mohm at vmid, so a small capacitor sets the pole. vmid stays up
-* while en is low, so the bypass is small, for a small kick on opening.
+* is a few Mohm at vmid, so a small capacitor sets the pole. The bypass
+* must take out the kick of the pair's gate at en within a few ns.
 xmr vmid vdd vmf vss sg13_lv_nmos w=0.15u l=10u ng=1
-xmb vmid fast vmf vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmp vmid fastb vmf vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmb vmid fast vmf vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmp vmid fastb vmf vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xmc vmf vss cap_cmim w=20u l=20u
 
 * enable
