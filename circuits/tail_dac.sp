@@ -34,10 +34,13 @@ xfp iref fastb ug vdd sg13_lv_pmos w=20u l=0.13u ng=10
 
 * kick cancel
 * At en every unit drain falls from vdd to the dump or vbn level and pulls
-* the unit gates down through the units' gate-drain capacitance. en rises
-* at the same moment through this capacitor and puts the charge back, so
-* the reference needs no long recovery before the bypass opens.
-xfk ug en cap_cmim w=19u l=19u
+* the unit gates down through the units' gate-drain capacitance. A local
+* copy of en rises at the same moment through this capacitor and puts the
+* charge back, so the reference needs no long recovery before the bypass
+* opens. The copy is driven from vdd, so that the capacitor holds the gates
+* to vdd, not to the en pin's driver, when the supply moves.
+xfe enl enb vdd vss sg13g2_inv_1
+xfk ug enl cap_cmim w=19u l=19u
 
 * unit sources
 * 2.3 um fingers at L = 1 um, about 0.9% sigma a unit
