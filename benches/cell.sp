@@ -20,8 +20,9 @@ xdac vbn iref vctrl vmid en enb 0 d0 d1 d2 d3 d4 vdd 0 tail_dac
 xrep vbp vbn vmid ib en enb vdd 0 replica_bias
 
 * balance level
-* A cell with its outputs tied back to its inputs settles exactly at balance.
-xbal bp bn bp bn vbn vbp vdd 0 dcell
+* A cell whose outputs drive its inputs crosswise settles at balance, since
+* the feedback is negative. Tied straight, the pair would latch.
+xbal bp bn bn bp vbn vbp vdd 0 dcell
 
 * cell under test
 vip inp bp dc 0 ac 0.5
@@ -41,6 +42,12 @@ cnn nextn 0 50f
 op
 let vbp_v = v(vbp)
 print vbp_v
+let const.balance = vector(2)
+let const.dut = vector(2)
+let const.next = vector(2)
+let const.balance[0] = abs(v(bp) - v(bn))
+let const.dut[0] = abs(v(outp) - v(outn))
+let const.next[0] = abs(v(nextp) - v(nextn))
 ac dec 20 1e6 1e11
 let vd = v(outp) - v(outn)
 let vdm = mag(vd)
@@ -58,11 +65,20 @@ reset
 op
 let vbp_max_v = v(vbp)
 print vbp_max_v
+let const.balance[1] = abs(v(bp) - v(bn))
+let const.dut[1] = abs(v(outp) - v(outn))
+let const.next[1] = abs(v(nextp) - v(nextn))
 ac dec 20 1e6 1e11
 let vd = v(outp) - v(outn)
 let vdm = mag(vd)
 meas ac gain_max find vdm at=1e7
 print gain_max
+
+* largest differential output of each cell over both points
+let imbalance_balance_mv = 1e3 * vecmax(const.balance)
+let imbalance_dut_mv = 1e3 * vecmax(const.dut)
+let imbalance_next_mv = 1e3 * vecmax(const.next)
+print imbalance_balance_mv imbalance_dut_mv imbalance_next_mv
 .endc
 
 .end

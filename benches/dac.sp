@@ -21,15 +21,21 @@ xdac vbn iref vctrl vmid en enb 0 d0 d1 d2 d3 d4 vdd 0 tail_dac
 xrep vbp vbn vmid ib en enb vdd 0 replica_bias
 
 * ring cells at balance
-* Outputs tied back to inputs put each tail at its working drain voltage.
-xc1 a1 b1 a1 b1 vbn vbp vcell 0 dcell
-xc2 a2 b2 a2 b2 vbn vbp vcell 0 dcell
-xc3 a3 b3 a3 b3 vbn vbp vcell 0 dcell
-xc4 a4 b4 a4 b4 vbn vbp vcell 0 dcell
+* Each cell's outputs drive its inputs crosswise, so the cell is its own
+* inverting feedback and settles at balance, with its tail at the working
+* drain voltage. Tied straight, the pair latches.
+xc1 a1 b1 b1 a1 vbn vbp vcell 0 dcell
+xc2 a2 b2 b2 a2 vbn vbp vcell 0 dcell
+xc3 a3 b3 b3 a3 vbn vbp vcell 0 dcell
+xc4 a4 b4 b4 a4 vbn vbp vcell 0 dcell
 
 .control
 * Each code's and each Vctrl point's current is also echoed, for the model
 let current = vector(32)
+let imbalance1 = vector(45)
+let imbalance2 = vector(45)
+let imbalance3 = vector(45)
+let imbalance4 = vector(45)
 let code = 0
 
 * step through the codes
@@ -51,6 +57,10 @@ while code < 32
   reset
   op
   let const.current[const.code] = -i(vcell) / 4
+  let const.imbalance1[const.code] = abs(v(a1) - v(b1))
+  let const.imbalance2[const.code] = abs(v(a2) - v(b2))
+  let const.imbalance3[const.code] = abs(v(a3) - v(b3))
+  let const.imbalance4[const.code] = abs(v(a4) - v(b4))
   let here = const.code
   let tail = -i(vcell) / 4
   echo "dac_point $&here $&tail"
@@ -83,6 +93,10 @@ while point < 13
   reset
   op
   let const.tune[const.point] = -i(vcell) / 4
+  let const.imbalance1[32 + const.point] = abs(v(a1) - v(b1))
+  let const.imbalance2[32 + const.point] = abs(v(a2) - v(b2))
+  let const.imbalance3[32 + const.point] = abs(v(a3) - v(b3))
+  let const.imbalance4[32 + const.point] = abs(v(a4) - v(b4))
   let here = 0.3 + 0.05 * const.point
   let tail = -i(vcell) / 4
   echo "vtoi_point $&here $&tail"
@@ -94,6 +108,13 @@ let vctrl_min_step_pct = vecmin(tune_steps)
 let vctrl_down_pct = 100 * (tune[6] - tune[0]) / tune[6]
 let vctrl_up_pct = 100 * (tune[12] - tune[6]) / tune[6]
 print vctrl_min_step_pct vctrl_down_pct vctrl_up_pct
+
+* largest differential output of each load cell over every point
+let imbalance_cell1_mv = 1e3 * vecmax(imbalance1)
+let imbalance_cell2_mv = 1e3 * vecmax(imbalance2)
+let imbalance_cell3_mv = 1e3 * vecmax(imbalance3)
+let imbalance_cell4_mv = 1e3 * vecmax(imbalance4)
+print imbalance_cell1_mv imbalance_cell2_mv imbalance_cell3_mv imbalance_cell4_mv
 .endc
 
 .end
