@@ -40,10 +40,12 @@ def main() -> int:
     output = run(["vvp", "-n", str(image)])
     (BUILD / "reset.log").write_text(output)
 
-    # Report every sample and the count of unknown bits
+    # Report the named samples, any unknown one, and the count of unknown bits
     for line in output.splitlines():
-        if "unknown bits" in line:
+        if "unknown bits" in line or line.endswith(" samples"):
             print(line, flush=True)
+    if "reset_test_error" in output:
+        fail(f"the search did not finish\n{output[-2000:]}")
     found = re.findall(r"(?m)^reset_unknowns = (\d+)\s*$", output)
     if len(found) != 1:
         fail(f"the bench printed {len(found)} lines 'reset_unknowns = N'\n{output}")
