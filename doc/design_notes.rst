@@ -728,3 +728,29 @@ there were 69 MOS with the kit gates'. The ``div4`` bench's ratios stay within 4
 and 4 GHz at all four corners, the analog power at typ fell from 19.44 mW to
 18.89 mW (``startup`` bench), and the startup bench at typ ran in 273 s
 against 333 s (``signoff sim``, one corner each).
+
+Load cells latched in the DAC bench
+-----------------------------------
+
+The ``dac`` bench loads the DAC with four delay cells at balance, so that the
+tails sit at their working drain voltage. Each cell had its outputs tied to
+its inputs of the same sign, a cross-coupled pair with a loop gain of 1.6 to
+1.9. With mismatch the cells latched at random from code to code, and the
+tail current moved with them. That, and not the units' headroom or matching,
+gave the slow-corner mismatch misses: the smallest step of -0.30% and the
+largest of 3.09% at ss_cold (CI run before). Each cell's outputs now drive its
+inputs crosswise, so the cell is its own inverting feedback and settles at
+balance. The ``cell`` and ``replica`` benches and ``dac_core.sp`` hold their
+cells the same way, and each bench prints every cell's largest differential
+output over its points (``imbalance_*_mv``).
+
+With the crossed loads (``signoff sim`` of ``dac``, 30 samples at typ, ss_hot
+and ss_cold, nominal at every corner):
+
+.. csv-table::
+   :header: "Corner", "Smallest step (%)", "Largest step (%)", "Worst over 30 samples (%)", "Largest imbalance (mV)"
+
+   "typ", "1.274", "2.148", "1.258 and 2.173", "5.9"
+   "ss_hot", "1.068", "1.926", "1.057 and 1.944", "6.0"
+   "ff_cold", "1.397", "2.427", "not run", "0 (nominal)"
+   "ss_cold", "1.158", "1.886", "1.146 and 1.902", "5.5"
