@@ -754,3 +754,36 @@ and ss_cold, nominal at every corner):
    "ss_hot", "1.068", "1.926", "1.057 and 1.944", "6.0"
    "ff_cold", "1.397", "2.427", "not run", "0 (nominal)"
    "ss_cold", "1.158", "1.886", "1.146 and 1.902", "5.5"
+
+Ideal elements in the core benches
+----------------------------------
+
+The drawn blocks' own benches rested on ideal elements: ``ring_core.sp`` set
+vbp with a behavioural amplifier and vmid with a controlled source, and
+``dac_core.sp`` held vmid and the tails' drains with sources. ring_step and
+dac_monotonic in ``signoff/ring_core.toml`` and ``signoff/tail_dac.toml``
+were judged on a loop that does not exist. Both benches now place the
+drawn block among its neighbours from their schematics. ``ring_core.sp``
+holds the replica loop, which sets vbp and vmid, one CML input stage on
+every tap (``div4_dummy``, the divider's input, on r1 and r3, and
+``cml2cmos`` on r4 and, inverted, r2, each into a kit inv_4), the top
+level's start-up pull, and the kit gates and code buffers of ``qro_top``.
+``dac_core.sp`` holds four delay cells at balance, whose tails the DAC
+drives, and the replica loop. en, enb and fast come from kit gates through
+1 kohm in both.
+
+With the neighbours (``signoff sim`` of each configuration's bench at each
+corner), against the ideal elements' figures of the section "Ring core
+bench on its own" in brackets:
+
+.. csv-table::
+   :header: "Corner", "ring_step (%)", "f at code 16 (GHz)", "vbp at code 16 (V)", "Replica error at code 15 (mV)", "dac_monotonic (%)"
+
+   "typ", "1.107 (1.15)", "2.601", "0.300", "9.1", "1.274"
+   "ss_hot", "0.815 (1.03)", "2.417", "0.118", "-5.2", "1.093"
+   "ff_cold", "1.251 (1.31)", "2.613", "0.505", "13.7", "1.394"
+   "ss_cold", "0.964 (1.05)", "2.677", "0.100", "8.3", "1.163"
+
+A corner of the ring bench takes about 1.7 minutes against 25 s, and one of
+the DAC bench about 1.5 minutes. The DAC bench no longer sweeps Vctrl, which
+its configuration does not judge.
