@@ -1,20 +1,24 @@
-cal_ctrl in d_cosim from start code 16, step 4, against a fixed 600 MHz div_clk
+cal_ctrl in d_cosim from start code 16, step 4, against a fixed div_clk of 600 MHz, then of 650 MHz after a second reset
 
 * supplies
 vdd vdd 0 {vdd}
 
-* refclk at 156.25 MHz and a fixed div_clk at 600 MHz, 61 or 62 counts a window
+* refclk at 156.25 MHz, and a fixed div_clk at 600 MHz until 505 ns (61 or 62
+* counts a window, so every step raises the code), then at 650 MHz from
+* 510 ns (66 or 67 counts, so every step lowers it)
 * Each drives its bridge through a gate-like 500 ohm source impedance into an
-* estimated 5 fF wire load.
+* estimated 5 fF wire load. The two div_clk sources are in series, each at 0
+* while the other runs.
 vref refs 0 pulse(0 {vdd} 1n 50p 50p 3.15n 6.4n)
 rref refs refclk 500
 cwref refclk 0 5f
-vdiv divs 0 pulse(0 {vdd} 0.37n 50p 50p {1/1.2e9 - 50p} {1/6e8})
+vdiva divs divb pulse(0 {vdd} 0.37n 50p 50p {1/1.2e9 - 50p} {1/6e8} 303)
+vdivb divb 0 pulse(0 {vdd} 510.37n 50p 50p {1/1.3e9 - 50p} {1/6.5e8})
 rdiv divs div_clk 500
 cwdiv div_clk 0 5f
 
-* rst_n rises at 20 ns
-vrst rsts 0 pwl(0 0 20n 0 20.1n {vdd})
+* rst_n rises at 20 ns, falls at 500 ns and rises again at 520 ns
+vrst rsts 0 pwl(0 0 20n 0 20.1n {vdd} 500n {vdd} 500.1n 0 520n 0 520.1n {vdd})
 rrst rsts rst_n 500
 cwrst rst_n 0 5f
 
@@ -59,21 +63,30 @@ cwd done 0 10f
 
 .control
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(done) v(vdd)
-tran 20p 560n
+tran 20p 1050n
 
 * code from the buffered bits
 meas tran vsupply avg v(vdd) from=1n to=10n
 let vh = vsupply / 2
 let code = (v(c0) gt vh) + 2 * (v(c1) gt vh) + 4 * (v(c2) gt vh) + 8 * (v(c3) gt vh) + 16 * (v(c4) gt vh)
 
-* figures
+* 600 MHz: 16, 20, 22 and 23
 meas tran code_start find code at=30n
-meas tran first_move when v(c2)=$&vh rise=1
+meas tran code_raise_1 find code at=255n
+meas tran code_raise_2 find code at=400n
 meas tran done_at when v(done)=$&vh rise=1
-meas tran code_final find code at=555n
-let first_move_ns = first_move * 1e9
-let done_ns = done_at * 1e9
-print code_start first_move_ns done_ns code_final
+meas tran code_raise_final find code at=495n
+let done_raise_ns = done_at * 1e9
+print code_start code_raise_1 code_raise_2 code_raise_final done_raise_ns
+
+* 650 MHz after the second reset: 16, 12, 10 and 9
+meas tran code_restart find code at=530n
+meas tran code_lower_1 find code at=755n
+meas tran code_lower_2 find code at=900n
+meas tran redone_at when v(done)=$&vh rise=2
+meas tran code_lower_final find code at=1045n
+let done_lower_ns = (redone_at - 520e-9) * 1e9
+print code_restart code_lower_1 code_lower_2 code_lower_final done_lower_ns
 .endc
 
 .end
