@@ -1,12 +1,16 @@
 """Calibration on transistors with the logic acting through d_cosim"""
 
+import math
 import os
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from qro import blocks, model, phase, ring, spice
+import numpy as np
+
+from qro import blocks, model, phase, ring, search, spice
+from qro.waveform import WaveformError, read_wrdata
 
 START_CODE = 16
 START_STEP = 8
@@ -18,6 +22,11 @@ LOGIC_STEP = 1
 # calibrated clock gives the frequency and I/Q figures.
 RUN_NS = 225
 MEASURE_NS = 10
+
+# The logic's count window opens at the 10th refclk rising edge after rst_n
+# rises (2 in the reset synchroniser, 8 settle cycles).
+WINDOW_OPEN = 10
+EDGE_MARGIN_S = 20e-12
 
 LOGIC_DECK = """
 * start pins from tie cells
@@ -60,6 +69,7 @@ cwdone cal_done 0 5f
 
 .control
 save v(vdd) v(clk_i) v(clk_q) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4)
++ v(div_clk) v(refclk) v(rst_n)
 * internal steps of 4 ps at most; the 1 ps print step sets the grid that
 * linearize puts the clocks on below
 tran 1p RUN_NSn 0 4p
@@ -83,10 +93,74 @@ set wr_singlescale
 * The logic's events repeat time points (several rows at one time at a
 * refclk edge at reltol 1e-3), which the waveform reader refuses, so the
 * clocks are written on an even 1 ps grid.
-linearize v(clk_i) v(clk_q)
+linearize v(clk_i) v(clk_q) v(div_clk) v(refclk) v(rst_n)
 wrdata calibrated_iq.txt v(clk_i) v(clk_q)
+wrdata calibration_count.txt v(div_clk) v(refclk) v(rst_n)
 .endc
 """
+
+
+class CountError(ValueError):
+    """A count record that cannot be read as the logic's window."""
+
+
+def spice_vdd() -> float:
+    value = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(value) or value <= 0:
+        raise spice.SetupError("SIGNOFF_VDD is not set to the corner's supply")
+    return value
+
+
+def window_count(time: np.ndarray, div_clk: np.ndarray, refclk: np.ndarray, rst_n: np.ndarray, threshold: float) -> tuple[int, int]:
+    """div_clk rising edges inside the logic's first count window, fewest and most.
+
+    The window opens at the WINDOW_OPEN-th refclk rising edge after rst_n
+    rises and closes WINDOW_CYCLES edges later; the counter counts the
+    div_clk edges between the two. An edge within EDGE_MARGIN_S of either
+    end may fall on either side, so it widens the range.
+    """
+    arrays = [np.asarray(array, dtype=float) for array in (time, div_clk, refclk, rst_n)]
+    time, div_clk, refclk, rst_n = arrays
+    if len({array.size for array in arrays}) != 1 or time.size < 2:
+        raise CountError("the count record's columns are empty or differ in length")
+    if np.any(np.diff(time) <= 0) or not all(np.all(np.isfinite(array)) for array in arrays):
+        raise CountError("the count record's time does not increase or a value is not finite")
+    releases = rising_edges(time, rst_n, threshold)
+    if releases.size == 0:
+        raise CountError("rst_n never rises in the count record")
+    references = rising_edges(time, refclk, threshold)
+    references = references[references > releases[0]]
+    closing_index = WINDOW_OPEN + search.WINDOW_CYCLES
+    if references.size < closing_index:
+        raise CountError(f"{references.size} refclk edges after rst_n, the window closes at edge {closing_index}")
+    opening, closing = references[WINDOW_OPEN - 1], references[closing_index - 1]
+    divided = rising_edges(time, div_clk, threshold)
+    fewest = np.count_nonzero((divided > opening + EDGE_MARGIN_S) & (divided < closing - EDGE_MARGIN_S))
+    most = np.count_nonzero((divided > opening - EDGE_MARGIN_S) & (divided < closing + EDGE_MARGIN_S))
+    return int(fewest), int(most)
+
+
+def rising_edges(time: np.ndarray, signal: np.ndarray, threshold: float) -> np.ndarray:
+    below = signal < threshold
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    before, after = signal[index] - threshold, signal[index + 1] - threshold
+    return time[index] - before * (time[index + 1] - time[index]) / (after - before)
+
+
+def move_error(code_start: float, code_final: float, counts: tuple[int, int], step: int) -> int:
+    """Codes between the logic's final code and the nearest that its count allows.
+
+    A count below the target (and at least the stall count) must raise the
+    code by step, any other must lower it, as cal_ctrl decides.
+    """
+    values = (code_start, code_final)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and float(value).is_integer() for value in values):
+        raise CountError(f"codes {values} are not whole numbers")
+    fewest, most = counts
+    if not 0 <= fewest <= most <= search.COUNT_MAX:
+        raise CountError(f"count range {counts} is not within 0 to {search.COUNT_MAX}")
+    allowed = {search.next_code(int(code_start), count, step) for count in range(fewest, most + 1)}
+    return min(abs(int(code_final) - code) for code in allowed)
 
 
 def pins(code: int, step: int) -> str:
@@ -138,6 +212,12 @@ def main() -> int:
     if done_ns > measure_from - 4:
         raise spice.SimulationError(f"cal_done rose at {done_ns:.1f} ns, too late to measure after it")
 
+    # Logic's move against the count of its own window
+    record = read_wrdata(folder / "calibration_count.txt")
+    counts = window_count(record.time, record["v(div_clk)"], record["v(refclk)"], record["v(rst_n)"], spice_vdd() / 2)
+    wrong = move_error(code_start, code_final, counts, LOGIC_STEP)
+    print(f"calibration: {counts[0]} to {counts[1]} div_clk edges in the window, code {code_start:.0f} to {code_final:.0f}", flush=True)
+
     # I/Q error of the calibrated clocks
     iq = phase.measure_file(folder / "calibrated_iq.txt", "v(clk_i)", "v(clk_q)", settle=measure_from * 1e-9)
 
@@ -156,6 +236,9 @@ def main() -> int:
         flush=True,
     )
 
+    spice.emit("window_count_low", counts[0], ".0f")
+    spice.emit("window_count_high", counts[1], ".0f")
+    spice.emit("move_error", wrong, ".0f")
     spice.emit("code_start", start, ".0f")
     spice.emit("code_final", code_final, ".0f")
     spice.emit("done_ns", done_ns)
@@ -170,6 +253,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, spice.SetupError, phase.PhaseError, phase.WaveformError, model.ModelError, ValueError) as error:
+    except (spice.SimulationError, spice.SetupError, phase.PhaseError, WaveformError, CountError, model.ModelError, ValueError, KeyError) as error:
         print(f"calibration: {error}", file=sys.stderr)
         sys.exit(1)
