@@ -787,3 +787,74 @@ bench on its own" in brackets:
 A corner of the ring bench takes about 1.7 minutes against 25 s, and one of
 the DAC bench about 1.5 minutes. The DAC bench no longer sweeps Vctrl, which
 its configuration does not judge.
+
+Start-up read from a power-up that the datasheet forbids
+--------------------------------------------------------
+
+The ``startup`` bench raised the supply in 1 ns and en 50 ns later, where
+the datasheet asks for at least 300 ns, so the reference was still charging
+and the DAC's units ran hot at en. The vbp case set vbp to VDD at t = 0, long
+before en, so it read the same as the code 16 case. The start was the first
+time that the taps reached 80% of their final peak, and nothing checked that
+the ring still ran at the end. The bench now follows the datasheet: the
+supply ramps over 1 us, and en rises 300 ns after the supply has reached
+VDD. In the vbp case a kit PMOS in the bench (10 um, from vdd to vbp) holds
+vbp near VDD until en turns it off; the bench prints the level that it holds
+(``vbp_held_v``, 0.98 V at 1.08 V supply at ss_hot, 1.13 V at typ). The
+start time is now the time after en from which every half cycle's peak of
+the r4 taps' differential signal stays within 20% of the final amplitude,
+the mean peak over the last 10 ns (``benches/startup_post.py``). Each case
+prints its final amplitude and its clk_i edges over those 10 ns, and a case
+with fewer than 15 edges or a peak under 50 mV fails its bench, so a stopped
+ring fails its row. ngspice holds one step limit for a whole run, so a sine
+source on an RC of its own switches on 5 ns before en and holds the step
+near 11 ps while the power-up goes by in steps of up to 1 ns. At typ the
+code 16 start read 9.15 ns this way against 8.94 ns with 4 ps steps.
+
+Start times in ns, with the final differential peak in V (``signoff sim`` of
+``startup`` at each corner, and of the crossing configuration's ``startup``
+at the crossings):
+
+.. csv-table::
+   :header: "Corner", "Code 16", "Code 0", "Code 31", "vbp held at VDD", "Peak at code 16"
+
+   "typ", "9.15", "13.34", "7.09", "9.72", "0.189"
+   "ss_hot", "8.60", "13.11", "12.61", "8.00", "0.162"
+   "ff_cold", "11.60", "13.35", "8.96", "11.82", "0.198"
+   "ss_cold", "9.03", "14.50", "5.89", "10.13", "0.190"
+   "ss_cold_hv", "10.55", "14.63", "8.01", "11.27", "0.217"
+   "ff_hot_lv", "16.46", "26.75", "9.98", "22.43", "0.102"
+   "ss_hot_bcs", "8.50", "11.43", "11.65", "6.17", "0.161"
+   "ff_cold_wcs", "11.97", "14.81", "8.86", "12.20", "0.198"
+
+The analog power at code 16 over the last 10 ns is 18.93 mW at typ, now
+with the reference settled in the same run. The no-pull case starts in
+9.70 ns at typ (``signoff sim`` of ``startup_nopull``, its sine at 30 GHz
+for 4 ps steps).
+
+At the ff_hot_lv crossing code 0 takes 26.75 ns and the vbp case 22.43 ns,
+against 20 ns, and the final peak is about half of the other corners'. A
+scratch run of code 0 there, saving the bias nodes, shows the sequence. The
+start-up pull holds r1 about 0.15 V apart from 1.2 ns to 5.5 ns after en,
+and vbn is within 30 mV of its level by 3 ns. vbp, however, waits at its
+hold level (0.22 V, with the OTA output tied to the 0.6 VDD tap) and climbs
+to its working level of 0.34 V only over about 10 ns. When the pull lets go
+at 5.5 ns the loads are still too strong for the ring's gain to exceed the
+four-stage ring's 1.41, and the imbalance dies away to under 1 mV within
+1 ns. The oscillation then grows from that residue at a few percent a cycle
+as vbp rises, and stays within 20% of its final 0.10 V only from 26.75 ns
+after en. The
+cell's gain at balance at this crossing is 1.52 at code 16 and lower at
+code 0 (``crossings_cell``), so the ring has least margin here.
+
+Two scratch variants of that run (code 0 at ff_hot_lv, copies of the
+schematics, not committed) separate the causes. With the OTA output held at
+the 0.67 VDD tap instead of the 0.6 VDD tap while disabled, vbp starts at
+0.27 V and the start falls to 18.66 ns. With the pull's capacitor doubled in
+area, so that the pull lets go about 11 ns after en with vbp near its level,
+the imbalance still dies away on release and the start is 21.46 ns. A longer
+pull alone does not mend it. The mend needs a vbp hold level near the working
+level and more small-signal gain at the band's low end at this crossing, or
+a start-up kick that leaves the ring swinging rather than a static imbalance.
+Both are circuit changes to the replica loop and the top level's start-up,
+and are not made here. ``crossings_startup`` stays open with these figures.
