@@ -38,13 +38,14 @@ cnp nextp 0 50f
 cnn nextn 0 50f
 
 .control
+let balance = vector(2)
+let dut = vector(2)
+let next = vector(2)
+
 * calibrated current, code 16 at Vctrl 0.6 V
 op
 let vbp_v = v(vbp)
 print vbp_v
-let const.balance = vector(2)
-let const.dut = vector(2)
-let const.next = vector(2)
 let const.balance[0] = abs(v(bp) - v(bn))
 let const.dut[0] = abs(v(outp) - v(outn))
 let const.next[0] = abs(v(nextp) - v(nextn))
