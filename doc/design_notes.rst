@@ -858,3 +858,64 @@ level and more small-signal gain at the band's low end at this crossing, or
 a start-up kick that leaves the ring swinging rather than a static imbalance.
 Both are circuit changes to the replica loop and the top level's start-up,
 and are not made here. ``crossings_startup`` stays open with these figures.
+
+Replica margin at the band's ends
+---------------------------------
+
+The ``replica`` bench took the loop's margin at code 16 and Vctrl 0.6 V
+alone. The margin falls as vbp rises, that is at low current, so the bench
+now takes it at codes 0, 16 and 31 by Vctrl 0.3, 0.6 and 0.9 V and prints
+each point's (``pm_code0_vctrl_low_deg`` and so on). replica_pm is the worst
+of them. A point at which the loop's gain stays below 0 dB has no crossover
+and no margin, because the loop no longer holds the swing there. Such a
+point is counted (``points_without_crossover``, own row
+``replica_pm_points``) and left out of the worst. Margins in degrees
+(``signoff sim`` of ``replica`` at each corner):
+
+.. csv-table::
+   :header: "Corner", "Code 0 (0.3, 0.6, 0.9 V)", "Code 16", "Code 31", "Worst"
+
+   "typ", "61.1, 70.2, 77.0", "71.4, 77.1, 81.2", "77.4, 81.0, 84.2", "61.1"
+   "ss_hot", "75.5, 82.2, 86.1", "82.6, 87.4, 91.7", "87.4, 93.4, none", "75.5"
+   "ff_cold", "52.6, 54.9, 65.5", "58.6, 62.5, 70.8", "65.2, 68.3, 74.7", "52.6"
+   "ss_cold", "66.6, 76.2, 80.3", "75.9, 83.1, 86.8", "82.3, 89.2, 108.9", "66.6"
+
+At ff_cold code 0 with Vctrl at 0.3 V and 0.6 V (vbp 0.63 V and 0.59 V) the
+margin is below 55 degrees, so replica_pm now fails at ff_cold. At ss_hot,
+code 31 with Vctrl at 0.9 V puts vbp at 6 mV and the loop's gain at
+-4 dB, the case of vbp_range_max_current. Both need a change to the replica
+loop (more compensation, or a follower that keeps the vbp pole above the
+crossover at the highest vbp), which is not made here.
+
+Logic's move checked against its own count
+------------------------------------------
+
+The transistor calibration runs the logic's last step from a preset code,
+and one code is about 1.1% of frequency, so a logic that never wrote its
+code, or moved the wrong way, would still have met fcal and agreement. The
+calibration bench now counts div_clk's rising edges on the whole-circuit
+transient between the 10th and the 26th refclk rising edges after rst_n,
+the logic's count window, and checks that the final code is the start code
+plus the step for a count from 16 to 63 and minus the step otherwise (own
+row ``calibration_move``). An edge within 20 ps of either end of the window
+may count either way, so both moves are then accepted. At typ the window
+held 64 edges and the logic moved from 14 to 13 (``signoff sim`` of
+``calibration`` at typ); on the same record a final code of 14 or 15 gives
+``move_error`` 1 and 2.
+
+Reset test that never released reset
+------------------------------------
+
+The Icarus reset test sampled the outputs while reset was held, so with
+``clear <= 1'b1`` deleted from the reset branch of cal_ctrl it still counted
+no unknown bits. It now releases reset with refclk and div_clk running,
+samples code and cal_done on every edge of both clocks until four refclk
+cycles after cal_done, and fails when cal_done does not rise within 160
+refclk cycles. With that line deleted on a scratch copy the test counts 5680
+unknown bits over 1434 samples, the code unknown from the first decision;
+as committed it counts none. ``logic_cosim`` now has rows: through
+``d_cosim`` the logic searches from code 16 with step 4 against a 600 MHz
+div_clk and ends at 23 (16, 20, 22, 23), then after a second reset against
+650 MHz and ends at 9 (16, 12, 10, 9) (``signoff sim`` of ``logic_cosim``
+at typ). A second run of one deck cannot reuse its Icarus image after
+``reset``, so both searches share one transient.
