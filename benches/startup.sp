@@ -46,21 +46,22 @@ rdn dns cal_done 1k
 xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 cal_done clk_i clk_q qro_top
 
 * vbp hold
-* A kit PMOS from vdd holds vbp at VDD until en rises, in the hold case
+* A kit PMOS from vdd holds vbp near VDD until en rises, in the hold case
 * alone. It is 10 um wide to overcome the replica follower's 300 uA sink
-* with about 50 mV of drop. Otherwise its gate follows the supply and it
-* stays off as a load on vbp.
+* with 70 to 100 mV of drop (vbp_held_v). Otherwise its gate follows the
+* supply and it stays off as a load on vbp.
 vhg hgs 0 pwl(0 0 1u {(1 - hold) * vdd} 1.3u {(1 - hold) * vdd} 1.30005u {vdd})
 rhg hgs hg 1k
 xhold xdut.vbp hg vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 
 * step pacer
-* ngspice keeps one step limit for a whole run, and 10 ps steps through the
-* 1.3 us before en would take about 30 minutes a case. This source and its
-* RC, connected to nothing else, switch on 5 ns before en: the truncation
-* error of its 10 GHz sine then holds the step near 11 ps, which resolves the
-* ring's envelope (start at code 16 at typ 9.15 ns against 8.94 ns with
-* 4 ps steps), while the power-up goes by in steps of up to 1 ns.
+* ngspice keeps one step limit for a whole run, and with a 20 ps limit
+* through the 1.3 us before en one case had not finished after 8 minutes.
+* This source and its RC, connected to nothing else, switch on 5 ns before
+* en: the truncation error of its 10 GHz sine then holds the step near
+* 11 ps, which resolves the ring's envelope (start at code 16 at typ 9.15 ns
+* against 8.94 ns with 4 ps steps), while the power-up goes by in steps of
+* up to 1 ns.
 vpace pace 0 sin(0 1 10G 1.295u)
 rpace pace pacer 1
 cpace pacer 0 1p

@@ -43,13 +43,14 @@ rdn dns cal_done 1k
 xdut vdd 0 iref en vctrl div_clk code0 code1 code2 code3 code4 cal_done clk_i clk_q qro_top_nopull
 
 * step pacer
-* ngspice keeps one step limit for a whole run, and 10 ps steps through the
-* 1.3 us before en would take about 30 minutes a case. This source and its
-* RC, connected to nothing else, switch on 5 ns before en: the truncation
-* error of its 30 GHz sine then holds the step near 4 ps, because this start
-* grows from a numerical imbalance that the step sets, while the power-up
-* goes by in steps of up to 1 ns.
-vpace pace 0 sin(0 1 30G 1.295u)
+* ngspice keeps one step limit for a whole run, and with a 20 ps limit
+* through the 1.3 us before en one case had not finished after 8 minutes.
+* This source and its RC, connected to nothing else, switch on 5 ns before
+* en: the truncation error of its 10 GHz sine then holds the step near
+* 11 ps, while the power-up goes by in steps of up to 1 ns. This start grows
+* from a numerical imbalance, which the step sets: at typ it read 9.88 ns
+* against 9.70 ns with 4 ps steps, in half the time.
+vpace pace 0 sin(0 1 10G 1.295u)
 rpace pace pacer 1
 cpace pacer 0 1p
 
