@@ -901,9 +901,11 @@ the logic's count window, and checks that the final code is the start code
 plus the step for a count from 16 to 63 and minus the step otherwise (own
 row ``calibration_move``). An edge within 20 ps of either end of the window
 may count either way, so both moves are then accepted. At typ the window
-held 64 edges and the logic moved from 14 to 13 (``signoff sim`` of
-``calibration`` at typ); on the same record a final code of 14 or 15 gives
-``move_error`` 1 and 2.
+held 64 edges and the logic moved from 14 to 13, at ss_hot it held 63 and
+the logic moved from 18 to 19, at ff_cold 64 (14 to 13) and at ss_cold 64
+(10 to 9) (``signoff sim`` of ``calibration`` at each corner, with fcal,
+agreement and iq_error as in the last CI run). On the typ record a final code of 14 or 15 gives ``move_error`` 1
+and 2.
 
 Reset test that never released reset
 ------------------------------------
