@@ -829,9 +829,9 @@ at the crossings):
 
 The analog power at code 16 over the last 10 ns is 18.93 mW at typ, now
 with the reference settled in the same run. The no-pull case, paced the
-same way, starts in 9.88 ns at typ (9.70 ns with 4 ps steps) and 8.85 ns at
-ss_cold, and with 4 ps steps in 5.99 ns at ss_hot and 11.65 ns at ff_cold
-(``signoff sim`` of ``startup_nopull``). A corner of the ``startup`` bench
+same way, starts in 9.88 ns at typ (9.70 ns with 4 ps steps), 5.99 ns at
+ss_hot, 11.66 ns at ff_cold and 8.85 ns at ss_cold (``signoff sim`` of
+``startup_nopull``). A corner of the ``startup`` bench
 takes 5 to 6.5 minutes, and one of ``startup_nopull`` about 2.5 minutes.
 
 At the ff_hot_lv crossing code 0 takes 26.75 ns and the vbp case 22.43 ns,
