@@ -854,3 +854,198 @@ That rerun was not timed here. The noise bench took 3.6 minutes at typ on the
 same busy machine, against 2.8 minutes before (``signoff sim``): it runs a
 third ring transient for df/dvref, and its three transients now ease reltol
 to 1e-3, which moved f at code 16 and 24 by under 0.001%.
+
+Load cells latched in the DAC bench
+-----------------------------------
+
+The ``dac`` bench loads the DAC with four delay cells at balance, so that the
+tails sit at their working drain voltage. Each cell had its outputs tied to
+its inputs of the same sign, a cross-coupled pair with a loop gain of 1.6 to
+1.9. With mismatch the cells latched at random from code to code, and the
+tail current moved with them. That, and not the units' headroom or matching,
+gave the slow-corner mismatch misses: the smallest step of -0.30% and the
+largest of 3.09% at ss_cold (CI run before). Each cell's outputs now drive its
+inputs crosswise, so the cell is its own inverting feedback and settles at
+balance. The ``cell`` and ``replica`` benches and ``dac_core.sp`` hold their
+cells the same way, and each bench prints every cell's largest differential
+output over its points (``imbalance_*_mv``).
+
+With the crossed loads (``signoff sim`` of ``dac``, 30 samples at typ, ss_hot
+and ss_cold, nominal at every corner):
+
+.. csv-table::
+   :header: "Corner", "Smallest step (%)", "Largest step (%)", "Worst over 30 samples (%)", "Largest imbalance (mV)"
+
+   "typ", "1.274", "2.148", "1.258 and 2.173", "5.9"
+   "ss_hot", "1.068", "1.926", "1.057 and 1.944", "6.0"
+   "ff_cold", "1.397", "2.427", "not run", "0 (nominal)"
+   "ss_cold", "1.158", "1.886", "1.146 and 1.902", "5.5"
+
+Ideal elements in the core benches
+----------------------------------
+
+The drawn blocks' own benches rested on ideal elements: ``ring_core.sp`` set
+vbp with a behavioural amplifier and vmid with a controlled source, and
+``dac_core.sp`` held vmid and the tails' drains with sources. ring_step and
+dac_monotonic in ``signoff/ring_core.toml`` and ``signoff/tail_dac.toml``
+were judged on a loop that does not exist. Both benches now place the
+drawn block among its neighbours from their schematics. ``ring_core.sp``
+holds the replica loop, which sets vbp and vmid, one CML input stage on
+every tap (``div4_dummy``, the divider's input, on r1 and r3, and
+``cml2cmos`` on r4 and, inverted, r2, each into a kit inv_4), the top
+level's start-up pull, and the kit gates and code buffers of ``qro_top``.
+``dac_core.sp`` holds four delay cells at balance, whose tails the DAC
+drives, and the replica loop. en, enb and fast come from kit gates through
+1 kohm in both.
+
+With the neighbours (``signoff sim`` of each configuration's bench at each
+corner), against the ideal elements' figures of the section "Ring core
+bench on its own" in brackets:
+
+.. csv-table::
+   :header: "Corner", "ring_step (%)", "f at code 16 (GHz)", "vbp at code 16 (V)", "Replica error at code 15 (mV)", "dac_monotonic (%)"
+
+   "typ", "1.107 (1.15)", "2.601", "0.300", "9.1", "1.274"
+   "ss_hot", "0.815 (1.03)", "2.417", "0.118", "-5.2", "1.093"
+   "ff_cold", "1.251 (1.31)", "2.613", "0.505", "13.7", "1.394"
+   "ss_cold", "0.964 (1.05)", "2.677", "0.100", "8.3", "1.163"
+
+A corner of the ring bench takes about 1.7 minutes against 25 s, and one of
+the DAC bench about 1.5 minutes. The DAC bench no longer sweeps Vctrl, which
+its configuration does not judge.
+
+Start-up read from a power-up that the datasheet forbids
+--------------------------------------------------------
+
+The ``startup`` bench raised the supply in 1 ns and en 50 ns later, where
+the datasheet asks for at least 300 ns, so the reference was still charging
+and the DAC's units ran hot at en. The vbp case set vbp to VDD at t = 0, long
+before en, so it read the same as the code 16 case. The start was the first
+time that the taps reached 80% of their final peak, and nothing checked that
+the ring still ran at the end. The bench now follows the datasheet: the
+supply ramps over 1 us, and en rises 300 ns after the supply has reached
+VDD. In the vbp case a kit PMOS in the bench (10 um, from vdd to vbp) holds
+vbp near VDD until en turns it off; the bench prints the level that it holds
+(``vbp_held_v``, 0.98 V at 1.08 V supply at ss_hot, 1.13 V at typ). The
+start time is now the time after en from which every half cycle's peak of
+the r4 taps' differential signal stays within 20% of the final amplitude,
+the mean peak over the last 10 ns (``benches/startup_post.py``). Each case
+prints its final amplitude and its clk_i edges over those 10 ns, and a case
+with fewer than 15 edges or a peak under 50 mV fails its bench, so a stopped
+ring fails its row. ngspice holds one step limit for a whole run, so a sine
+source on an RC of its own switches on 5 ns before en and holds the step
+near 11 ps while the power-up goes by in steps of up to 1 ns. At typ the
+code 16 start read 9.15 ns this way against 8.94 ns with 4 ps steps.
+
+Start times in ns, with the final differential peak in V (``signoff sim`` of
+``startup`` at each corner, and of the crossing configuration's ``startup``
+at the crossings):
+
+.. csv-table::
+   :header: "Corner", "Code 16", "Code 0", "Code 31", "vbp held at VDD", "Peak at code 16"
+
+   "typ", "9.15", "13.34", "7.09", "9.72", "0.189"
+   "ss_hot", "8.60", "13.11", "12.61", "8.00", "0.162"
+   "ff_cold", "11.60", "13.35", "8.96", "11.82", "0.198"
+   "ss_cold", "9.03", "14.50", "5.89", "10.13", "0.190"
+   "ss_cold_hv", "10.55", "14.63", "8.01", "11.27", "0.217"
+   "ff_hot_lv", "16.46", "26.75", "9.98", "22.43", "0.102"
+   "ss_hot_bcs", "8.50", "11.43", "11.65", "6.17", "0.161"
+   "ff_cold_wcs", "11.97", "14.81", "8.86", "12.20", "0.198"
+
+The analog power at code 16 over the last 10 ns is 18.93 mW at typ, now
+with the reference settled in the same run. The no-pull case, paced the
+same way, starts in 9.88 ns at typ (9.70 ns with 4 ps steps), 5.99 ns at
+ss_hot, 11.66 ns at ff_cold and 8.85 ns at ss_cold (``signoff sim`` of
+``startup_nopull``). A corner of the ``startup`` bench
+takes 5 to 6.5 minutes, and one of ``startup_nopull`` about 2.5 minutes.
+
+At the ff_hot_lv crossing code 0 takes 26.75 ns and the vbp case 22.43 ns,
+against 20 ns, and the final peak is about half of the other corners'. A
+scratch run of code 0 there, saving the bias nodes, shows the sequence. The
+start-up pull holds r1 about 0.15 V apart from 1.2 ns to 5.5 ns after en,
+and vbn is within 30 mV of its level by 3 ns. vbp, however, waits at its
+hold level (0.22 V, with the OTA output tied to the 0.6 VDD tap) and climbs
+to its working level of 0.34 V only over about 10 ns. When the pull lets go
+at 5.5 ns the loads are still too strong for the ring's gain to exceed the
+four-stage ring's 1.41, and the imbalance dies away to under 1 mV within
+1 ns. The oscillation then grows from that residue at a few percent a cycle
+as vbp rises, and stays within 20% of its final 0.10 V only from 26.75 ns
+after en. The
+cell's gain at balance at this crossing is 1.52 at code 16 and lower at
+code 0 (``crossings_cell``), so the ring has least margin here.
+
+Two scratch variants of that run (code 0 at ff_hot_lv, copies of the
+schematics, not committed) separate the causes. With the OTA output held at
+the 0.67 VDD tap instead of the 0.6 VDD tap while disabled, vbp starts at
+0.27 V and the start falls to 18.66 ns. With the pull's capacitor doubled in
+area, so that the pull lets go about 11 ns after en with vbp near its level,
+the imbalance still dies away on release and the start is 21.46 ns. A longer
+pull alone does not mend it. The mend needs a vbp hold level near the working
+level and more small-signal gain at the band's low end at this crossing, or
+a start-up kick that leaves the ring swinging rather than a static imbalance.
+Both are circuit changes to the replica loop and the top level's start-up,
+and are not made here. ``crossings_startup`` stays open with these figures.
+
+Replica margin at the band's ends
+---------------------------------
+
+The ``replica`` bench took the loop's margin at code 16 and Vctrl 0.6 V
+alone. The margin falls as vbp rises, that is at low current, so the bench
+now takes it at codes 0, 16 and 31 by Vctrl 0.3, 0.6 and 0.9 V and prints
+each point's (``pm_code0_vctrl_low_deg`` and so on). replica_pm is the worst
+of them. A point at which the loop's gain stays below 0 dB has no crossover
+and no margin, because the loop no longer holds the swing there. Such a
+point is counted (``points_without_crossover``, own row
+``replica_pm_points``) and left out of the worst. Margins in degrees
+(``signoff sim`` of ``replica`` at each corner):
+
+.. csv-table::
+   :header: "Corner", "Code 0 (0.3, 0.6, 0.9 V)", "Code 16", "Code 31", "Worst"
+
+   "typ", "61.1, 70.2, 77.0", "71.4, 77.1, 81.2", "77.4, 81.0, 84.2", "61.1"
+   "ss_hot", "75.5, 82.2, 86.1", "82.6, 87.4, 91.7", "87.4, 93.4, none", "75.5"
+   "ff_cold", "52.6, 54.9, 65.5", "58.6, 62.5, 70.8", "65.2, 68.3, 74.7", "52.6"
+   "ss_cold", "66.6, 76.2, 80.3", "75.9, 83.1, 86.8", "82.3, 89.2, 108.9", "66.6"
+
+At ff_cold code 0 with Vctrl at 0.3 V and 0.6 V (vbp 0.63 V and 0.59 V) the
+margin is below 55 degrees, so replica_pm now fails at ff_cold. At ss_hot,
+code 31 with Vctrl at 0.9 V puts vbp at 6 mV and the loop's gain at
+-4 dB, the case of vbp_range_max_current. Both need a change to the replica
+loop (more compensation, or a follower that keeps the vbp pole above the
+crossover at the highest vbp), which is not made here.
+
+Logic's move checked against its own count
+------------------------------------------
+
+The transistor calibration runs the logic's last step from a preset code,
+and one code is about 1.1% of frequency, so a logic that never wrote its
+code, or moved the wrong way, would still have met fcal and agreement. The
+calibration bench now counts div_clk's rising edges on the whole-circuit
+transient between the 10th and the 26th refclk rising edges after rst_n,
+the logic's count window, and checks that the final code is the start code
+plus the step for a count from 16 to 63 and minus the step otherwise (own
+row ``calibration_move``). An edge within 20 ps of either end of the window
+may count either way, so both moves are then accepted. At typ the window
+held 64 edges and the logic moved from 14 to 13, at ss_hot it held 63 and
+the logic moved from 18 to 19, at ff_cold 64 (14 to 13) and at ss_cold 64
+(10 to 9) (``signoff sim`` of ``calibration`` at each corner, with fcal,
+agreement and iq_error as in the last CI run). On the typ record a final code of 14 or 15 gives ``move_error`` 1
+and 2.
+
+Reset test that never released reset
+------------------------------------
+
+The Icarus reset test sampled the outputs while reset was held, so with
+``clear <= 1'b1`` deleted from the reset branch of cal_ctrl it still counted
+no unknown bits. It now releases reset with refclk and div_clk running,
+samples code and cal_done on every edge of both clocks until four refclk
+cycles after cal_done, and fails when cal_done does not rise within 160
+refclk cycles. With that line deleted on a scratch copy the test counts 5680
+unknown bits over 1434 samples, the code unknown from the first decision;
+as committed it counts none. ``logic_cosim`` now has rows: through
+``d_cosim`` the logic searches from code 16 with step 4 against a 600 MHz
+div_clk and ends at 23 (16, 20, 22, 23), then after a second reset against
+650 MHz and ends at 9 (16, 12, 10, 9) (``signoff sim`` of ``logic_cosim``
+at typ). A second run of one deck cannot reuse its Icarus image after
+``reset``, so both searches share one transient.
