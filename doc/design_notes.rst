@@ -1049,3 +1049,85 @@ div_clk and ends at 23 (16, 20, 22, 23), then after a second reset against
 650 MHz and ends at 9 (16, 12, 10, 9) (``signoff sim`` of ``logic_cosim``
 at typ). A second run of one deck cannot reuse its Icarus image after
 ``reset``, so both searches share one transient.
+
+Supply pushing
+--------------
+
+A 12 mV step on vdd moved the ring by +5.5 MHz/mV, the same over the first
+3 ns and 50 ns after the step, and a settled 12 mV move gave -0.90 MHz/mV,
+against a Vctrl gain of 2.18 MHz/mV (``supply`` bench through ``signoff
+sim``, typ, calibrated code 13). Four paths were found by moving one at a
+time in scratch copies of the circuit (same bench at a fixed code 13, typ):
+
+- The DAC's filter capacitor went to vss, so above the filter's pole a
+  supply step landed whole on the units' source-gate voltage. With it
+  moved to vdd the fast figure fell from +5.5 to +4.6 MHz/mV.
+- The replica's compensation capacitor went to vss, so vbp stood still
+  while vdd moved the loads' sources. Moved to vdd, the fast figure fell to
+  +0.46 MHz/mV.
+- vmid, the Vctrl pair's reference, is 0.525 VDD, while Vctrl is held
+  against vss. Holding vmid fixed (an ideal source, scratch only) moved the
+  settled figure from -1.16 to +0.08 MHz/mV and the DC figure from -0.90 to
+  +0.33 MHz/mV.
+- The swing is 0.33 VDD. Holding the swing fixed as well (ideal, scratch
+  only) moved the DC figure to +1.08 MHz/mV, which is what the tails' and
+  units' output conductance give when the supply lifts their drains.
+
+The product now takes the first three: the DAC's unit gates carry no
+capacitor of their own beyond the units' gates, whose capacitance goes to
+vdd; the compensation capacitor goes to vdd; vmid reaches the Vctrl pair
+through a pseudo-resistor filter to vss with its own bypass. vref's
+capacitance is split 2:1 between the rails as the divider splits the
+supply, so a fast step moves it as a slow one does.
+
+The DC figure is not met and is not within reach of this architecture. The
+ratio-metric swing and vmid are what carry the band over the corners,
+because the corners pair the slow process with the low supply: removing
+either moves the band edges by several percent (vmid alone would move
+ff_cold's band bottom by about 9% and ss_hot's top by about 2%, estimated
+from the Vctrl gain), and the other terms spread by 2 MHz/mV between ss_hot
+and ff_cold, so no single vmid slope brings every corner within
+0.25 MHz/mV.
+
+Power-down
+----------
+
+With en low the block drew 5.7 mA at typ: the DAC's units ran into the dump
+diode, and the block biases, the divider, the dummy divider and the
+buffers stayed on. Three ways of switching the core's part off were tried
+(scratch transients of the whole circuit from en, ``signoff sim``):
+
+1. The reference cut at the iref pin, its gate held at vdd, and a 4 ns
+   kick at en to bring the unit gates down. The gates took 40 to 80 ns to
+   settle and the kick's landing moved with the corner; at ss_cold the unit
+   gates stood 0.22 V above their level 10 ns after en and the ring had not
+   started.
+2. The divider and the replica's follower switched off as well. vbp and
+   vmid then had to recover at en, and the ring benches, which read 24 ns
+   after en, read the ring 13% slow at ss_hot, code 31 (band top -4.2%,
+   ``ring`` bench). A 32 kohm divider that stays on recovered vmid from
+   the Vctrl pair's kick in about 40 ns, still too slow.
+3. The reference, the divider and the replica's branch stay on (about
+   0.7 mA); the DAC's units, the other block biases and the replica's OTA
+   are switched off. The units are steered to the dump node as before, and
+   the dump diode's switch opens, so they carry no current.
+
+The product takes the third. At en every unit drain falls from vdd to its
+level and pulls the unit gates down through the units' gate-drain
+capacitance; a 0.54 pF capacitor from en to the unit gates puts most of that
+charge back, and the filter's bypass stays closed for about 50 ns after en
+(a PMOS pseudo-resistor into 0.34 pF, cleared when en falls), so the gates
+have settled when it opens, also on a restart with cal_done still high.
+Opening the bypass moves the unit gates by 2 to 5 mV, which the filter then
+takes out over some microseconds.
+
+Replica margin at the band's low end
+------------------------------------
+
+Read over codes 0, 16 and 31 by Vctrl 0.3, 0.6 and 0.9 V, the replica loop's
+margin fell to 52.7 degrees at ff_cold, code 0 and Vctrl 0.3 V (``replica``
+bench through ``signoff sim``), where the ring's current is least and the
+replica's output pole lowest. 400 ohm of rsil in series with the
+compensation capacitor puts a zero near 110 MHz. The worst margin is now
+89.5 degrees at ff_cold and 97.5 at typ; 800 ohm gave 71.7 and 68.2
+degrees, as the crossover moved past 600 MHz (scratch copies, same bench).

@@ -338,3 +338,136 @@ sizes. Six faults were found, and the sizes in the circuits carry the fixes.
        31 show that the ring starts at every corner.
      - ``cell`` bench (own rows ``cell_gain`` and ``cell_gain_max``) and
        the ``startup`` bench.
+
+Review of the drawn core, the model and the benches
+---------------------------------------------------
+
+The landing that drew the core, added the model and the flow was read whole:
+every netlist, bench, the model, the logic and the layout script, with the GDS
+and the extracted netlists. F20 to F24 concern the drawing of the core and are
+taken by its redraw, which has not been done; they stand in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F11
+     - A 10 mV step on vdd moved the ring by +5.5 MHz/mV, against a Vctrl
+       gain of about 2 MHz/mV: the DAC's filter capacitor and the replica's
+       compensation went to vss, and vmid follows the supply.
+     - high
+     - The unit gates carry only their own capacitance, which goes to vdd,
+       and the kick-cancel capacitor is driven from vdd. The compensation
+       capacitor goes to vdd. vmid reaches the Vctrl pair through a
+       pseudo-resistor filter to vss. vref's capacitance is split 2:1
+       between the rails. The fast and settled figures fell to 0.8 to
+       2.5 MHz/mV, still above 0.25 MHz/mV, and the DC figure stays near
+       1 MHz/mV, because the ratio-metric swing and vmid carry the band over
+       the corners (design notes, "Supply pushing").
+     - ``supply`` bench at every corner: own rows ``supply_dc``,
+       ``supply_settled`` and ``supply_fast``, pending.
+   * - F12
+     - The DAC bench's load cells were tied straight and latched, so the DAC
+       rows over mismatch read the latch, not the units.
+     - high
+     - Every cell held at balance is tied crosswise and prints its
+       imbalance (dac, cell, replica, noise and the model's decks).
+     - ``dac`` bench at every corner with 30 samples at typ, ss_hot and
+       ss_cold; the two slow-corner mismatch rows are met and left the
+       pending list.
+   * - F13
+     - The core's own benches set vbp with a behavioural amplifier and vmid
+       and the tail drains with ideal sources.
+     - high
+     - ``benches/ring_core.sp`` and ``benches/dac_core.sp`` hold the
+       transistor replica loop, the taps' CML input stages and kit gates for
+       en, enb and fast.
+     - ``signoff/ring_core.toml`` and ``signoff/tail_dac.toml`` at every
+       corner.
+   * - F14
+     - The start-up rows raised en 50 ns after the supply and never checked
+       that the ring still ran.
+     - high
+     - A 1 us supply ramp, en 300 ns later, vbp held at VDD until en in its
+       case, the start time read as the last time a cycle's peak lies
+       outside 20% of the final one, and a final amplitude and edge count in
+       every case. Code 0 at the ff_hot_lv crossing still takes 26.8 ns.
+     - ``startup`` and ``startup_nopull`` benches at every corner; the
+       crossing stands in ``signoff/pending`` (``crossings_startup``).
+   * - F15
+     - The replica path's noise was not counted.
+     - high
+     - A third term, the replica loop's noise on vbp through the measured
+       df/dvbp. It dominates: about -72 dBc/Hz at 1 MHz, nearly all flicker
+       of the replica's own load device. Filtering vref would not help
+       (the divider gives under 0.1%).
+     - ``noise`` bench and ``model`` bench at every corner: own row
+       ``pn_total_estimate``, pending.
+   * - F16
+     - replica_pm was read at code 16 and Vctrl 0.6 V alone.
+     - medium
+     - The worst of codes 0, 16 and 31 by Vctrl 0.3, 0.6 and 0.9 V. It
+       read 52.6 degrees at ff_cold, code 0, Vctrl 0.3 V, so the loop now
+       has 400 ohm in series with its compensation, which gives 89 degrees
+       there.
+     - ``replica`` bench at every corner (row ``replica_pm``, own row
+       ``replica_pm_points``); the planted fault bypasses the resistor.
+   * - F17
+     - The divider bench drove twice the taps' swing.
+     - medium
+     - The bench drives the taps' swing and 80% of it at 1.5, 2.5 and 4 GHz.
+     - ``div4`` bench at every corner.
+   * - F18
+     - The transistor calibration could not see a wrong last decision.
+     - medium
+     - The calibration bench counts div_clk over the logic's last window
+       in the same transient and checks the move against it.
+     - ``calibration`` bench at every corner: own row
+       ``calibration_move``; unit tests in ``tests/test_calibration_count.py``.
+   * - F19
+     - The reset test never released reset, and logic_cosim ran nowhere.
+     - medium
+     - The reset test releases reset with both clocks running and counts
+       unknown outputs on every edge through cal_done (5680 unknown bits with
+       the counter's clear deleted, in a scratch copy). logic_cosim has rows
+       for a raising and a lowering search.
+     - ``logic`` bench (row ``logic_reset``) and ``logic_cosim`` at every
+       corner.
+   * - F20 to F24
+     - The drawn core carries milliamps on 0.3 um wires, the tail mirror and
+       the DAC's centroid are not matched, the taps' runs differ and the
+       layout script is a generator with a router.
+     - high
+     - Not taken yet: the redraw of the core.
+     - Nothing yet; listed in ``signoff/pending``.
+   * - F25
+     - With en low the block drew 5.7 mA at typ.
+     - medium
+     - The DAC's units, the block biases of the divider, the dummy and the
+       buffers, the replica's OTA and the buffers' and dividers' stages
+       switch off with en. The reference, the swing divider and the
+       replica's follower stay on, so the ring restarts within 20 ns
+       (design notes, "Power-down").
+     - ``standby`` bench at every corner; the own rows stand in
+       ``signoff/pending`` with their figures.
+   * - F26
+     - The I/Q error over mismatch passed 20 draws but not 3 sigma.
+     - medium
+     - See the design notes, "I/Q buffer for three sigma".
+     - ``iq`` bench with its samples at typ, ss_hot and ss_cold.
+   * - F27
+     - The model's four-cell sum, white-noise point and interpolations had no
+       known-answer test, f0 was the target, the tail noise came from a
+       retyped device, and the ring-law table named no run.
+     - low
+     - Known-answer tests for each, f0 at the calibrated frequency, the tail
+       noise from a cell's own tail, and a table that names its commit and
+       run, checked against the model's law.
+     - ``tests/test_model.py``, ``tests/test_model_noise.py``, and the
+       ``model`` bench's own row ``model_law_table``.
