@@ -120,14 +120,14 @@ the own rows below the specification's are the project's margins.
 
 The drawn blocks in their own configurations: `signoff/tail_dac.toml` signs
 off (DRC, LVS, extraction, dac_monotonic on the extracted DAC at every
-corner, worst 1.07% at ss_hot, and the planted layout fault caught by LVS).
+corner, worst 1.09% at ss_hot, with four delay cells at balance and the
+replica loop as its load, and the planted layout fault caught by LVS).
 `signoff/ring_core.toml` signs off too (DRC, LVS, extraction, and
-ring_step on the extracted core at every corner): its ring bench
-(`benches/ring_core.sp`) runs the drawn core alone, with the reference, the
-enables, the code pins, vmid, the taps' loads and the replica loop modelled
-by ideal elements and a drawn delay cell as the replica half cell; the
-whole-circuit ring bench runs the same row in `signoff/qro.toml`. The
-crossings are in `doc/crossings.rst`.
+ring_step on the extracted core at every corner, worst 1.33% at ff_cold):
+its ring bench (`benches/ring_core.sp`) runs the drawn core with the replica
+loop, the taps' CML input stages (div4_dummy, cml2cmos) and the enables' kit
+gates from their schematics; the whole-circuit ring bench runs the same row
+in `signoff/qro.toml`. The crossings are in `doc/crossings.rst`.
 
 Every row that is not met, and every part not built yet, is listed with its
 reason in `signoff/pending`.
