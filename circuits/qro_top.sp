@@ -11,9 +11,9 @@ xien enb en vdd vss sg13g2_inv_2
 
 * reference filter bypass
 * The DAC's reference filters are bypassed while en is low, until the
-* calibration is done, and for about 50 ns after every en, while the unit
-* gates recover from the kick of their drains coming down. The last case
-* covers a restart with cal_done still high. dsl ramps through the PMOS
+* calibration is done, and for about 50 ns after every en, while the Vctrl
+* pair's reference recovers from its kick at en. The last case covers a
+* restart with cal_done still high. dsl ramps through the PMOS
 * pseudo-resistor and is cleared at once when en falls.
 xdr dsl vss en vdd sg13_lv_pmos w=0.15u l=1u ng=1
 xdc dsl vss cap_cmim w=15u l=15u
@@ -25,9 +25,9 @@ xfast fast settled cal_done vdd vss sg13g2_nand2_1
 * block biases
 * 50 uA each, mirrored 1:1 from the reference diode. The reference keeps
 * the chip's 50 uA while en is low, so the DAC's filtered unit gates hold
-* their level and the ring restarts within the 20 ns. So does the
-* replica's branch, which holds vbp at its level. The other branches are
-* switched off in their drains.
+* their level and the ring restarts within 20 ns. So does the replica's
+* branch, which holds vbp at its level. The other branches are switched
+* off in their drains.
 xbr ibr iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xbd ibds iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xbm ibms iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5

@@ -13,34 +13,27 @@
 xref iref iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 
 * reference filter
-* An NMOS pseudo-resistor of 0.3 to 0.6 Mohm into the units' own 6 pF of
-* gate puts the pole near 50 to 90 kHz, so the noise of the diode and of
-* the pseudo-resistor itself is gone at 1 MHz. The NMOS stays on at every
-* corner where a PMOS with its gate at vss would not (iref sits at 0.34 V
-* at ss). The bypass shorts it while fast is high (en low, calibration not
-* done, or the first 50 ns after en), because through the filter alone the
-* unit gates take microseconds to follow the diode. About 150 ohm at typ,
-* so the gates follow the diode within a few ns. Its charge on opening
-* moves them by 2 to 5 mV, which the filter then takes out over some us.
-* No capacitor is added: the gates' own capacitance goes to the units'
-* sources at vdd, so a supply step leaves their source-gate voltage alone,
-* and a small node recovers fast from the kick at en.
+* An NMOS pseudo-resistor of 0.3 to 0.6 Mohm into about 14 pF of unit gates
+* and cap_cmim puts the pole near 20 to 40 kHz, so the noise of the diode
+* and of the pseudo-resistor itself is gone at 1 MHz. The NMOS stays on at
+* every corner where a PMOS with its gate at vss would not (iref sits at
+* 0.34 V at ss). The bypass shorts it while fast is high (en low,
+* calibration not done, or the first 50 ns after en), because through the
+* filter alone the unit gates take microseconds to follow the diode and each
+* code change's kick. About 150 ohm at typ, so the gates settle within a few
+* ns. Opening it moves the gates by 2 to 3 mV, which the filter then takes
+* out over some us.
+* The capacitor goes to vdd, as the units' own gate capacitance does, so a
+* supply step leaves their source-gate voltage alone. At power-up the
+* chip's 50 uA brings the gates down from vdd within about 200 ns, inside
+* the 300 ns that must pass before en.
 xfr iref vdd ug vss sg13_lv_nmos w=0.15u l=10u ng=1
 xfb iref fast ug vss sg13_lv_nmos w=20u l=0.13u ng=10
 * PMOS half of the bypass, for the gates' way down from vdd at power-up,
 * where the NMOS half has no overdrive
 xfi fastb fast vdd vss sg13g2_inv_1
 xfp iref fastb ug vdd sg13_lv_pmos w=20u l=0.13u ng=10
-
-* kick cancel
-* At en every unit drain falls from vdd to the dump or vbn level and pulls
-* the unit gates down through the units' gate-drain capacitance. A local
-* copy of en rises at the same moment through this capacitor and puts the
-* charge back, so the reference needs no long recovery before the bypass
-* opens. The copy is driven from vdd, so that the capacitor holds the gates
-* to vdd, not to the en pin's driver, when the supply moves.
-xfe enl enb vdd vss sg13g2_inv_1
-xfk ug enl cap_cmim w=19u l=19u
+xfc ug vdd cap_cmim w=73u l=73u
 
 * unit sources
 * 2.3 um fingers at L = 1 um, about 0.9% sigma a unit
@@ -85,10 +78,8 @@ xtt st en dump vdd sg13_lv_pmos w=32u l=0.13u ng=32
 xtp sp en dump vdd sg13_lv_pmos w=32u l=0.13u ng=32
 
 * dump diode
-* As the tail diode, so an unselected unit keeps its Vds. The switch opens
-* with en low, so no unit draws current then; it drops under 15 mV.
-xdd dumpd dumpd vss vss sg13_lv_nmos w=70u l=1u ng=14
-xdw dump en dumpd vss sg13_lv_nmos w=60u l=0.13u ng=30
+* as the tail diode, so an unselected unit keeps its Vds
+xdd dump dump vss vss sg13_lv_nmos w=70u l=1u ng=14
 
 * Vctrl pair tail
 * 32 units mirrored 1:1. Long and wide for about 0.1 V of Vdsat, because
@@ -114,16 +105,23 @@ xrr sr tn vss rsil w=1u l=14u
 * must not follow a supply step either. vmid comes from a divider of the
 * supply, so it is filtered to vss with a pole well below 1 MHz, bypassed
 * like the unit gates until the calibration is done. The pseudo-resistor
-* is a few Mohm at vmid, so a small capacitor sets the pole. The bypass
-* must take out the kick of the pair's gate at en within a few ns.
+* is a few Mohm at vmid, so a small capacitor sets the pole. At en the
+* pair's gate is kicked up through its gate-drain capacitance as vbn rises;
+* enb falls at the same moment through the second capacitor and takes the
+* charge back, where the bypass alone left vmf 50 mV high at ss_cold 24 ns
+* after en.
 xmr vmid vdd vmf vss sg13_lv_nmos w=0.15u l=10u ng=1
 xmb vmid fast vmf vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmp vmid fastb vmf vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xmc vmf vss cap_cmim w=20u l=20u
+xmk vmf enb cap_cmim w=10u l=10u
 
 * enable
-* With en low every switch opens and vbn is pulled down, while the reference
-* keeps its bias, so the large reference gate needs no recharging at start-up.
+* With en low every unit is steered to the dump diode and vbn is pulled
+* down, while the reference keeps its bias, so the filtered unit gates need
+* no recharging at start-up. Cutting the units' 2.8 mA as well left the
+* gates kicked by their drains at en, which the benches' reads 24 ns later
+* still saw (design notes, "Power-down").
 xe2 vbn enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * tail diode

@@ -23,11 +23,11 @@ DCELL_ROWS = [
     (False, ["xm5", "xm4", "xm6", "xm7"]),
 ]
 DAC_ROWS = [
-    (False, ["xfb", "xfr", "xdd", "xdw", "xd1", "xe2", "xtd", "xte", "xtl", "xpc", "xpr", "xrc", "xrr", "xcd", "xmr", "xmb", "xfp", "xmp"]),
+    (False, ["xfb", "xfr", "xdd", "xd1", "xe2", "xtd", "xte", "xtl", "xpc", "xpr", "xrc", "xrr", "xcd", "xmr", "xmb", "xfp", "xmp"]),
     (False, ["gates", "xref", "xs0", "xt0", "xs1", "xt1", "xs2", "xt2", "xs3", "xt3", "xs4", "xt4",
              "xsf", "xtf", "xst", "xtt", "xsp", "xtp"]),
     (False, [("units", "xu0", "xu1", "xu2", "xu3", "xu4", "xuf", "xut", "xup")]),
-    (True, ["xfk", "xmc"]),
+    (True, ["xfc", "xmc", "xmk"]),
 ]
 RING_ORDER = ["xc1", "xc4", "xc2", "xc3"]
 DUMMIES = 2
