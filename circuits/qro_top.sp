@@ -26,17 +26,17 @@ xfast fast settled cal_done vdd vss sg13g2_nand2_1
 * 50 uA each, mirrored 1:1 from the reference diode. The reference keeps
 * the chip's 50 uA while en is low, so the DAC's filtered unit gates hold
 * their level and the ring restarts within 20 ns. So does the replica's
-* branch, which holds vbp at its level. The other branches are switched
-* off in their drains.
+* branch, which holds vbp at its level, and the buffers' branches: with
+* their bias switched off the buffers' clocks dropped out for a few ns
+* after the ring had started at ss_cold. The divider's and the dummy's
+* branches are switched off in their drains.
 xbr ibr iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xbd ibds iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xbm ibms iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
-xbi ibis iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
-xbq ibqs iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xbi ibi iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+xbq ibq iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xsbd ibd enb ibds vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xsbm ibm enb ibms vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xsbi ibi enb ibis vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xsbq ibq enb ibqs vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * code buffers
 xc0 d0 code0 vdd vss sg13g2_buf_1
