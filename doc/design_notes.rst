@@ -1131,3 +1131,121 @@ replica's output pole lowest. 400 ohm of rsil in series with the
 compensation capacitor puts a zero near 110 MHz. The worst margin is now
 89.5 degrees at ff_cold and 97.5 at typ; 800 ohm gave 71.7 and 68.2
 degrees, as the crossover moved past 600 MHz (scratch copies, same bench).
+
+Tap loads' power-down, not taken
+--------------------------------
+
+With en low the whole circuit drew 5.72 mA at typ (``standby`` bench,
+scratch). The divider and its dummy ran their reference diodes, clock
+devices and converter, and each buffer kept its bias chain and both
+self-biased inverter stages at their trip point. A power-down of the tap
+loads was built and measured (scratch branch, ``signoff sim``): a PMOS
+switch between each block-bias mirror and its block, an enb port on the
+dummy for its latch supply, and in each buffer pb pulled to vdd, the second
+stage's inputs pulled low and its feedback pairs opened, with a
+transmission gate that shorts the pairs for about 8 ns after en. The tap
+loads then drew 0.015 uA at typ. It was not taken, for two reasons:
+
+* At ss_cold the buffers' clocks dropped out after the wake. Over the
+  ``iq`` bench's 20 samples clk_i toggled from about 12.9 ns, stopped after
+  about 14.4 ns and ran again only at 16.7 ns to 19.1 ns, so 14 of 20
+  samples gave no figure. A 5 ns wake left the same gap. The stages' return
+  to their own bias once the ring's swing appears sets it.
+* A bias switch on the buffers alone, in the product, stopped the ring
+  bench's clk_i count at ss_cold in the same way (``calibration`` bench at
+  ss_cold, scratch).
+
+The product switches off only the divider's and the dummy's bias branches
+in their drains; the buffers keep theirs.
+
+Divider at the taps' swing
+--------------------------
+
+The ``div4`` bench drives 0.18 V peak a side, twice what the ring's taps
+give. The taps' differential peak at code 16 is 0.191 V at typ and 0.193 V at
+ss_cold (``ring`` bench, ``signoff sim``), 0.18 V to 0.21 V over the corners,
+so 0.09 V to 0.105 V a side. At 0.09 V a side and at 80% of it (0.072 V) the
+divider skips or adds edges (``div4`` bench with the amplitude changed,
+scratch, typ):
+
+.. csv-table::
+   :header: "Input", "0.09 V a side", "0.072 V a side"
+
+   "1.5 GHz", "3.38", "2.43"
+   "2.5 GHz", "4.00", "4.00"
+   "4 GHz", "4.00", "4.04"
+
+With the tap loads' power-down below, 1.5 GHz gave 3.81 and 1.88, 1.8 GHz
+at 0.09 V gave 4.16 and 2.1 GHz at 0.072 V no count (scratch, typ). The ring's band at
+Vctrl 0.6 V reaches down to 2.07 GHz (ff_cold, code 0), so a search that
+passes through the lowest codes can be miscounted. The cause is the clocking
+of the first stage. Its clock devices have no tail and are biased class A
+behind their coupling capacitors, so the latch current, and with it the
+stage's output swing, follows the clock swing. At 2.1 GHz the first stage's
+outputs swing 0.24 V at 0.072 V in against 0.43 V at 0.18 V in, and the
+second stage no longer divides. Attempts on the first stage (scratch, six
+points of 1.5, 2.1 and 4 GHz by 0.072 and 0.09 V):
+
+* Reference diode 8 um, so the clock devices run at half the current
+  density: no output at 0.072 V.
+* Coupling capacitors 14 x 14 um: no output at 0.072 V.
+* Loads 2 kohm: 1.5 and 2.1 GHz pass at 0.072 V, 4 GHz fails. 1.7 kohm:
+  the same at both amplitudes.
+* Second-stage loads 3 kohm: 1.5 GHz at 0.072 V still fails (2.07).
+* Clock devices 20 um: 1.5 GHz at 0.072 V fails (2.86), the rest pass.
+* Clock devices 18 um with 1.5 kohm loads: all six points pass at typ
+  (3.996 to 3.998), but at ss_hot 4 GHz fails, at ss_cold 1.5 GHz at 0.072 V
+  and 4 GHz fail, and at ff_cold 1.5 GHz and 2.1 GHz at 0.072 V fail.
+
+No sizing of this stage holds the three frequencies at both amplitudes over
+the corners. A latch whose tail current a differential clock pair steers
+would keep its swing whatever the clock swing. It is not designed, and the
+``div4`` bench still drives 0.18 V a side.
+
+I/Q error at three sigma
+------------------------
+
+Over the ``iq`` bench's 20 samples at typ the worst I/Q error was 2.72
+degrees with a signed sigma of 1.37 degrees, about 4.1 degrees at three
+sigma (CI signoff run). After the tap loads' power-down below, which adds
+devices to the buffers and so draws other samples, the same bench gives
+3.17 degrees worst (sample 19) and a signed sigma of 1.24 degrees, so
+iq_error_mismatch is missed at typ (``signoff sim`` of ``iq`` with
+``--samples 20``). Letting the clocks settle until 22 ns instead of 16 ns
+moves sample 19 by 0.03 degrees.
+
+The buffers' share was split in a scratch deck: 24 copies of the buffer
+sharing pb, each driven through 220 ohm by the same 0.095 V peak a side at
+2.5 GHz and loaded by a kit inv_4 and 20 fF, two samples of each form, with
+mm_ok=0 on the buffer's own devices outside the group named. The I/Q sigma
+is the delay sigma times the square root of 2, at 2.5 GHz (degrees, typ):
+
+.. csv-table::
+   :header: "Form, mismatch in", "Sample 1", "Sample 2"
+
+   "as drawn, every device", "1.23", "1.42"
+   "before the power-down, every device", "", "1.42"
+   "kit gates alone", "0.94", ""
+   "kit gates and first stage", "0.91", "1.03"
+   "kit gates and second stage", "0.94", "1.21"
+   "kit gates and feedback pairs", "0.97", ""
+   "first-stage PMOS as twelve 1.25 um devices, NMOS as three, every device", "1.50", "1.30"
+   "nand2_2 pairs as four nand2_1, every device", "1.23", ""
+   "the same with the second stage as single-finger devices", "1.09", ""
+   "a plain inverter between the second stage and the nand2, every device", "1.23", ""
+   "as drawn at ss_cold, every device", "2.12", ""
+
+With 24 copies a sigma is known to about 15%. The power-down left the
+buffer's spread where it was, so its miss at typ came from the new draw and
+the thin margin noted under "I/Q error, third attempt". At typ the first
+stage adds only about 0.3 degrees to the kit gates' 0.94 degrees, so more
+area or its devices drawn apart do not cut the spread, as the split form
+shows. The kit gates, which the second stage drives with too little swing
+for clean edges, and the second stage set most of it. A signed sigma within
+1 degree (three sigma within 3 degrees beside the ring core's 0.33 degrees)
+needs the gates' share roughly halved, and so rail-to-rail edges at their
+inputs, which a third inverter stage did not give. No form was taken, and
+iq_error_3sigma stands open. The I/Q error over mismatch at the slow
+corners is not run in CI, because 40 more samples of the whole-circuit
+transient do not fit its time; on the netlist before these changes the same
+20 samples gave 3.56 degrees worst at ss_hot and 4.33 degrees at ss_cold.
