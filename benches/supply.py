@@ -71,15 +71,29 @@ def step_deck(code: int, vctrl: float) -> str:
     return spice.TRANSIENT_OPTIONS + body + "\n".join(control) + "\n"
 
 
+def window_frequency(first_s: float, last_s: float, periods: int) -> float:
+    """Mean frequency over whole periods between two rising crossings."""
+    if periods < 1:
+        raise ValueError(f"a window needs at least one period, not {periods}")
+    if not last_s > first_s:
+        raise ValueError(f"crossings out of order: {first_s} s, then {last_s} s")
+    return periods / (last_s - first_s)
+
+
+def sensitivity_mhz_per_mv(f_hz: float, f_reference_hz: float, step_v: float) -> float:
+    """Frequency change per mV of a step, in MHz/mV."""
+    if step_v == 0:
+        raise ValueError("a sensitivity needs a nonzero step")
+    return (f_hz - f_reference_hz) / (step_v * 1e3) / 1e6
+
+
 def step_response(code: int, vctrl: float) -> dict[str, float]:
     """Mean frequency in Hz over each window of the step run."""
     values = spice.run(f"supply_step_c{code}", step_deck(code, vctrl))
     result = {}
     for label, (_, periods) in WINDOWS.items():
         first, last = spice.require(values, f"t_{label}_a", f"t_{label}_b")
-        if not last > first:
-            raise spice.SimulationError(f"window {label}: crossings out of order")
-        result[label] = periods / (last - first)
+        result[label] = window_frequency(first, last, periods)
     print(
         "supply: step of "
         + ", ".join(f"{label} {value / 1e9:.5f} GHz" for label, value in result.items()),
@@ -104,27 +118,27 @@ def main() -> int:
 
     # Supply moved at DC, the filter settled
     raised = frequency_at(code, VCTRL, SUPPLY_STEP_V)
-    dc = (raised - centre) / (SUPPLY_STEP_V * 1e3)
+    dc = sensitivity_mhz_per_mv(raised, centre, SUPPLY_STEP_V)
 
     # Supply stepped fast
     step = step_response(code, VCTRL)
-    fast = (step["fast"] - step["before"]) / (SUPPLY_STEP_V * 1e3)
-    settled = (step["settled"] - step["before"]) / (SUPPLY_STEP_V * 1e3)
+    fast = sensitivity_mhz_per_mv(step["fast"], step["before"], SUPPLY_STEP_V)
+    settled = sensitivity_mhz_per_mv(step["settled"], step["before"], SUPPLY_STEP_V)
 
     # Tuning gain at 0.6 V
     tuned = ring.frequency(code, VCTRL + VCTRL_STEP_V)
-    kvco = (tuned - centre) / (VCTRL_STEP_V * 1e3)
+    kvco = sensitivity_mhz_per_mv(tuned, centre, VCTRL_STEP_V)
 
     spice.emit("code", code, ".0f")
     spice.emit("f_center_ghz", centre / 1e9)
-    spice.emit("dc_mhz_per_mv", dc / 1e6)
-    spice.emit("settled_mhz_per_mv", settled / 1e6)
-    spice.emit("fast_mhz_per_mv", fast / 1e6)
-    spice.emit("dc_abs_mhz_per_mv", abs(dc) / 1e6)
-    spice.emit("settled_abs_mhz_per_mv", abs(settled) / 1e6)
-    spice.emit("fast_abs_mhz_per_mv", abs(fast) / 1e6)
-    spice.emit("kvco_mhz_per_mv", kvco / 1e6)
-    spice.emit("tone_sideband_dbc", sideband_dbc(settled * 1e3, TONE_V, TONE_HZ))
+    spice.emit("dc_mhz_per_mv", dc)
+    spice.emit("settled_mhz_per_mv", settled)
+    spice.emit("fast_mhz_per_mv", fast)
+    spice.emit("dc_abs_mhz_per_mv", abs(dc))
+    spice.emit("settled_abs_mhz_per_mv", abs(settled))
+    spice.emit("fast_abs_mhz_per_mv", abs(fast))
+    spice.emit("kvco_mhz_per_mv", kvco)
+    spice.emit("tone_sideband_dbc", sideband_dbc(settled * 1e9, TONE_V, TONE_HZ))
     return 0
 
 
