@@ -18,16 +18,20 @@ guide, with the results over the corners and their plots.
 current I_T(code, Vctrl) = I_DAC(code) + ΔI_V(Vctrl), the ring law
 f = f_ref (I_T / I_ref)^k, the calibration search with the logic's own
 arithmetic (`qro/search.py`), the phase-noise estimate
-L(fm) = Sv / (2 pi^2 A^2) (f0 / fm)^2 and the bias chain's FM term, and the
-I/Q error's systematic part and spread. The `model` bench
-(`benches/model.py`) takes every parameter from block simulations that it
-runs itself at the corner (`qro/blocks.py`): the DAC's operating points
-over its 32 codes and over Vctrl, ring transients at codes 0, 16 and 31,
-.noise of one delay cell and of a tail copy at the calibrated code, and 12
-mismatch copies of the buffer and of the delay cell. Phase-noise figures are
-estimates from .noise. The `calibration` bench runs the same DAC and ring
-simulations to give the model's frequency at the code where the
-transistors' calibration ended (row `agreement`).
+L(fm) = Sv / (2 pi^2 A^2) (f0 / fm)^2 at the calibrated frequency f0, the
+bias chain's and the replica loop's frequency-modulation terms, the rms
+jitter integrated over the three terms' spectrum from 1 MHz and from
+10 MHz to f0/2, and the I/Q error's systematic part and spread. The
+`model` bench (`benches/model.py`) takes every parameter from block
+simulations that it runs itself at the corner (`qro/blocks.py`): the DAC's
+operating points over its 32 codes and over Vctrl, ring transients at codes
+0, 16 and 31 and one with vref moved (for df/dvbp), .noise of the delay
+cell, of its own tail and of vbp and the replica's output in a chain wired
+as the top level, and 12 mismatch copies of the buffer and of the delay
+cell. Phase-noise and jitter figures are estimates from .noise. The
+`calibration` bench runs the same DAC and ring simulations to give the
+model's frequency at the code where the transistors' calibration ended
+(row `agreement`).
 
 ## Block diagram
 
