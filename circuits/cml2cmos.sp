@@ -42,9 +42,8 @@ xcnp inn gnp cap_cmim w=8u l=8u
 
 * PMOS gate bias
 * 3.5 kohm of rsil to pb. A MOS pseudo-resistor here is too slow at ss_cold
-* and too low at ff_cold. In div4 the converter input rises from 0 V to its
-* common mode after enb falls, and the gate must recover from that within a
-* few ns at every corner.
+* and too low at ff_cold. The gate must follow its coupling capacitor's
+* charge within a few ns of en at every corner.
 xbp gpp pb vss rsil w=0.5u l=250u
 xbn gnp pb vss rsil w=0.5u l=250u
 

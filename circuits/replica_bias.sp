@@ -35,6 +35,7 @@ xcf vref vss cap_cmim w=10u l=10u
 * 50 uA from the top level into a diode, mirrored 3.2x to the OTA tail
 xb1 ib ib vss vss sg13_lv_nmos w=5u l=1u ng=1
 xb2 otail ib ntail vss sg13_lv_nmos w=16u l=1u ng=4
+* OTA tail off while en is low
 xb3 ntail en vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * OTA

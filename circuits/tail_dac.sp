@@ -48,8 +48,8 @@ xup sp ug vdd vdd sg13_lv_pmos w=147.2u l=1u ng=64
 
 * code steering
 * An unselected unit is steered into the dump diode, which sits at the vbn
-* level, so a code change or en moves no unit drain and kicks no charge
-* into the slow reference gate.
+* level, so a code change moves no unit drain and kicks no charge into the
+* slow reference gate. vbn itself starts from vss at en.
 xi0 n0 d0 en vdd vss sg13g2_nand2_1
 xi1 n1 d1 en vdd vss sg13g2_nand2_1
 xi2 n2 d2 en vdd vss sg13g2_nand2_1
@@ -78,7 +78,8 @@ xtt st en dump vdd sg13_lv_pmos w=32u l=0.13u ng=32
 xtp sp en dump vdd sg13_lv_pmos w=32u l=0.13u ng=32
 
 * dump diode
-* as the tail diode, so an unselected unit keeps its Vds
+* 70 um against the vbn diode's 80 um, so an unselected unit sits near the
+* vbn level and keeps about its Vds
 xdd dump dump vss vss sg13_lv_nmos w=70u l=1u ng=14
 
 * Vctrl pair tail
