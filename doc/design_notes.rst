@@ -1249,3 +1249,20 @@ iq_error_3sigma stands open. The I/Q error over mismatch at the slow
 corners is not run in CI, because 40 more samples of the whole-circuit
 transient do not fit its time; on the netlist before these changes the same
 20 samples gave 3.56 degrees worst at ss_hot and 4.33 degrees at ss_cold.
+
+CI time after the supply work
+-----------------------------
+
+CI on a clean clone of commit 2acb204 took 54 minutes on 8 cores, alone on
+the machine, against 30 to 33 before (``signoff run`` of ``qro`` 53
+minutes, ``ring_core`` and ``tail_dac`` 7 each beside it). The benches'
+minutes summed to 332: calibration 79 (four whole-circuit transients of
+about 20 minutes, which now also count div_clk over the last window),
+supply 45 (new, five search points, a settled point, a 166 ns step run and
+a tuning point a corner), model 35, dac 29, tuning 27, replica_step 24,
+startup 20, ring 19, noise 15, iq 14 and startup_nopull 12. The planted
+faults took 6 minutes after the spec check. signoff started the supply
+bench 36 minutes into the run, so it ran at the end beside the faults.
+The supply bench could share the tuning bench's search, and the calibration
+bench's transient could end at the logic's last window; neither is done,
+and ``ci_time`` stands in ``signoff/pending``.
