@@ -14,11 +14,9 @@ tail DAC with its loads: current over 32 codes at Vctrl 0.6 V into four delay ce
 vdd vdd 0 {vdd}
 vcell vcell 0 {vdd}
 
-* bias generator, 50 uA sunk from iref by an NMOS mirror, and the replica's
+* bias generator, the datasheet's 50 uA sunk from iref, and the replica's
 * 50 uA from the DAC's reference gate
-ibias vdd nref 50u
-xgr nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+ibias iref 0 50u
 xbr ibr iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 
 * enables

@@ -1,4 +1,4 @@
-div4 division ratio at 1.5, 2.5 and 4 GHz and supply current at 2.5 GHz
+div4 division ratio at the taps' swing, clock arriving after enable
 
 * supplies
 * The divider has its own source so that current_ma excludes the bench parts.
@@ -6,23 +6,30 @@ vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
 * bias
-* 50 uA from the bias generator, sourced into ib by a PMOS mirror as at the top level
+* The chip's 50 uA sunk from a PMOS diode, copied and switched by en as at
+* the top level
 iref pref 0 50u
-xpr pref pref vdl vdl sg13_lv_pmos w=4u l=1u ng=1
-xpm ib pref vdl vdl sg13_lv_pmos w=4u l=1u ng=1
+xpr pref pref vdl vdl sg13_lv_pmos w=10u l=1u ng=5
+xpm ibs pref vdl vdl sg13_lv_pmos w=10u l=1u ng=5
+xps ib enb ibs vdl sg13_lv_pmos w=4u l=0.13u ng=2
 
 * enable
-* enb falls at 0.5 ns through a gate-like source impedance
-venb enbs 0 pulse({vdd} 0 0.5n 30p 30p 1u 2u)
-renb enbs enb 2k
+* en rises at 1 ns through a gate-like source impedance, into the top
+* level's own inverter
+ven ens 0 pulse(0 {vdd} 1n 50p 50p 1u 2u)
+ren ens en 1k
+xien enb en vdl 0 sg13g2_inv_2
 
 * ring tap
-* common mode vdd - 0.18 V, 0.36 V peak to peak a side, 220 ohm
-.param fin=2.5g
-vsp sp 0 sin({vdd-0.18} 0.18 {fin} 0 0 0)
-vsn sn 0 sin({vdd-0.18} 0.18 {fin} 0 0 180)
-rsp sp inp 220
-rsn sn inn 220
+* The ring's swing reaches the divider about 10 ns after en, so the clock
+* starts at 11 ns. Common mode and amplitude are the taps' own (ring bench):
+* 0.087 V a side (the least, at ss_hot), and 0.07 V for 80% of it, through
+* 300 ohm.
+.param fin=2.5g amp=0.087 start=11n
+vsp sp 0 sin({vdd - 0.125} {amp} {fin} {start} 0 0)
+vsn sn 0 sin({vdd - 0.125} {amp} {fin} {start} 0 180)
+rsp sp inp 300
+rsn sn inn 300
 
 * divider under test
 xdut inp inn out ib enb vdd 0 div4
@@ -34,51 +41,77 @@ cload out 0 5f
 cwl outl 0 3f
 
 .control
-save v(inp) v(inn) v(out) v(vdd) i(vdd)
+save v(out) v(vdd) i(vdd)
 
-* run at 2.5 GHz
-* Edges are counted from 10 ns. The converter coupling is still settling
-* after enable then, which reads as up to 0.3% high on the ratios.
-tran 1p 21.5n
-let vd = v(inp) - v(inn)
-meas tran vsupply avg v(vdd) from=1n to=2n
+* Each run counts output edges from 5 ns after the clock starts. The edge
+* times are preset to 0, so a divider that gives too few edges reads a ratio
+* of 0 (the failed measures are listed in may_fail).
+
+* 2.5 GHz, full swing, with the supply current
+tran 2p 32n
+meas tran vsupply avg v(vdd) from=0.5n to=0.9n
 let vh = vsupply / 2
-meas tran tin_a when vd=0 rise=1 from=10n
-meas tran tin_b when vd=0 rise=25 from=10n
-meas tran tout_a when v(out)=$&vh rise=1 from=10n
-meas tran tout_b when v(out)=$&vh rise=7 from=10n
-meas tran idd avg i(vdd) from=10n to=20n
-let ratio_2g5 = ((tout_b - tout_a) / 6) / ((tin_b - tin_a) / 24)
+let ta = 0
+let tb = 0
+meas tran ta when v(out)=$&vh rise=1 from=16n
+meas tran tb when v(out)=$&vh rise=9 from=16n
+let ratio_2g5 = (tb gt ta) * abs(tb - ta) / 8 * 2.5e9
+meas tran idd avg i(vdd) from=16n to=32n
 let current_ma = -idd * 1e3
 print ratio_2g5 current_ma
 
-* run at 1.5 GHz
+* 1.5 GHz, full swing
 alterparam fin=1.5g
 reset
-tran 1p 26.5n
-let vd = v(inp) - v(inn)
-meas tran vsupply avg v(vdd) from=1n to=2n
+tran 2p 38n
+meas tran vsupply avg v(vdd) from=0.5n to=0.9n
 let vh = vsupply / 2
-meas tran tin_a when vd=0 rise=1 from=10n
-meas tran tin_b when vd=0 rise=21 from=10n
-meas tran tout_a when v(out)=$&vh rise=1 from=10n
-meas tran tout_b when v(out)=$&vh rise=6 from=10n
-let ratio_1g5 = ((tout_b - tout_a) / 5) / ((tin_b - tin_a) / 20)
+let ta = 0
+let tb = 0
+meas tran ta when v(out)=$&vh rise=1 from=16n
+meas tran tb when v(out)=$&vh rise=7 from=16n
+let ratio_1g5 = (tb gt ta) * abs(tb - ta) / 6 * 1.5e9
 print ratio_1g5
 
-* run at 4 GHz
+* 4 GHz, full swing
 alterparam fin=4g
 reset
-tran 1p 19n
-let vd = v(inp) - v(inn)
-meas tran vsupply avg v(vdd) from=1n to=2n
+tran 2p 30n
+meas tran vsupply avg v(vdd) from=0.5n to=0.9n
 let vh = vsupply / 2
-meas tran tin_a when vd=0 rise=1 from=10n
-meas tran tin_b when vd=0 rise=33 from=10n
-meas tran tout_a when v(out)=$&vh rise=1 from=10n
-meas tran tout_b when v(out)=$&vh rise=9 from=10n
-let ratio_4g = ((tout_b - tout_a) / 8) / ((tin_b - tin_a) / 32)
+let ta = 0
+let tb = 0
+meas tran ta when v(out)=$&vh rise=1 from=16n
+meas tran tb when v(out)=$&vh rise=11 from=16n
+let ratio_4g = (tb gt ta) * abs(tb - ta) / 10 * 4e9
 print ratio_4g
+
+* 1.5 GHz, 80% of the swing
+alterparam fin=1.5g
+alterparam amp=0.07
+reset
+tran 2p 38n
+meas tran vsupply avg v(vdd) from=0.5n to=0.9n
+let vh = vsupply / 2
+let ta = 0
+let tb = 0
+meas tran ta when v(out)=$&vh rise=1 from=16n
+meas tran tb when v(out)=$&vh rise=7 from=16n
+let ratio_1g5_low = (tb gt ta) * abs(tb - ta) / 6 * 1.5e9
+print ratio_1g5_low
+
+* 4 GHz, 80% of the swing
+alterparam fin=4g
+reset
+tran 2p 30n
+meas tran vsupply avg v(vdd) from=0.5n to=0.9n
+let vh = vsupply / 2
+let ta = 0
+let tb = 0
+meas tran ta when v(out)=$&vh rise=1 from=16n
+meas tran tb when v(out)=$&vh rise=11 from=16n
+let ratio_4g_low = (tb gt ta) * abs(tb - ta) / 10 * 4e9
+print ratio_4g_low
 .endc
 
 .end

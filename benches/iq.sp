@@ -11,10 +11,8 @@ I/Q clocks at code 16 and Vctrl 0.6 V for the zero-crossing phase extractor
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
-* bias generator, 50 uA sunk from iref by an NMOS mirror
-ibias vdl nref 50u
-xgr nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+* bias generator, the datasheet's 50 uA sunk from iref
+ibias iref 0 50u
 
 * enable at 0.5 ns from a gate-like source
 ven ens 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)

@@ -8,11 +8,9 @@ vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
 * ring for A, f0, the current exponent and df/dvref
-* code 16 or 24 at Vctrl 0.6 V, the bias generator as an NMOS mirror
+* code 16 or 24 at Vctrl 0.6 V, the datasheet's 50 uA sunk from iref
 .param high = 0
-ibias vdl nref 50u
-xgr nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+ibias iref 0 50u
 ven ens 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)
 ren ens en 1k
 vk0 k0 0 0
@@ -49,9 +47,7 @@ rvh vdd xdut.vmid 1e12
 * the cell under test, which drives the last two. The cell under test draws
 * its supply through 1 ohm, so the noise of bsense is its own tail's
 * current. The post script sums each term's devices from the listings.
-ibg vdl bnref 50u
-xbgr bnref bnref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xbgm biref bnref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+ibg biref 0 50u
 vben bens 0 {vdd}
 rben bens ben 1k
 vbenb benbs 0 0

@@ -1,4 +1,4 @@
-ring frequency at codes 15, 16, 0 and 31, Vctrl 0.6 V, with every tap load
+ring frequency at codes 15, 16, 0 and 31, Vctrl 0.6 V, with every tap load, and the divider's ratio
 
 * reltol 1e-3 over the configuration's 1e-4, for the whole-circuit transient
 * (qro/spice.py, TRANSIENT_OPTIONS, and design notes, "CI time")
@@ -11,10 +11,8 @@ ring frequency at codes 15, 16, 0 and 31, Vctrl 0.6 V, with every tap load
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
-* bias generator, 50 uA sunk from iref by an NMOS mirror
-ibias vdl nref 50u
-xgr nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+* bias generator, the datasheet's 50 uA sunk from iref
+ibias iref 0 50u
 
 * enable at 0.5 ns from a gate-like source
 ven ens 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)
@@ -50,7 +48,11 @@ xld ld div_clk vdl 0 sg13g2_inv_2
 cld div_clk 0 5f
 
 .control
-save v(vdd) v(clk_i) v(xdut.r4p) v(xdut.r4n)
+save v(vdd) v(clk_i) v(div_clk) v(xdut.r4p) v(xdut.r4n)
+
+* The divider's ratio is the ring's frequency over div_clk's, over three
+* div_clk periods from 24 ns. Its edge times are preset to 0, so a divider
+* that gives too few edges reads 0 (the measures are in may_fail).
 
 * code 15, fifteen periods after settling
 tran 4p 34n
@@ -70,6 +72,11 @@ let vh = 0.5 * vsup
 meas tran t16a when v(clk_i)=$&vh rise=1 from=24n
 meas tran t16b when v(clk_i)=$&vh rise=16 from=24n
 let f16_ghz = 15 / (t16b - t16a) / 1e9
+let d16a = 0
+let d16b = 0
+meas tran d16a when v(div_clk)=$&vh rise=1 from=24n
+meas tran d16b when v(div_clk)=$&vh rise=4 from=24n
+let div16 = (d16b gt d16a) * abs(d16b - d16a) / 3 * f16_ghz * 1e9
 let vd = v(xdut.r4p) - v(xdut.r4n)
 meas tran tap_peak_v max vd from=24n to=34n
 
@@ -82,6 +89,11 @@ let vh = 0.5 * vsup
 meas tran t0a when v(clk_i)=$&vh rise=1 from=24n
 meas tran t0b when v(clk_i)=$&vh rise=16 from=24n
 let f0_ghz = 15 / (t0b - t0a) / 1e9
+let d0a = 0
+let d0b = 0
+meas tran d0a when v(div_clk)=$&vh rise=1 from=24n
+meas tran d0b when v(div_clk)=$&vh rise=4 from=24n
+let div0 = (d0b gt d0a) * abs(d0b - d0a) / 3 * f0_ghz * 1e9
 
 * code 31
 alterparam low = 1
@@ -93,6 +105,11 @@ let vh = 0.5 * vsup
 meas tran t31a when v(clk_i)=$&vh rise=1 from=24n
 meas tran t31b when v(clk_i)=$&vh rise=16 from=24n
 let f31_ghz = 15 / (t31b - t31a) / 1e9
+let d31a = 0
+let d31b = 0
+meas tran d31a when v(div_clk)=$&vh rise=1 from=24n
+meas tran d31b when v(div_clk)=$&vh rise=4 from=24n
+let div31 = (d31b gt d31a) * abs(d31b - d31a) / 3 * f31_ghz * 1e9
 
 * figures
 let step_15_16_pct = 100 * (tran2.f16_ghz - tran1.f15_ghz) / tran1.f15_ghz
@@ -103,7 +120,11 @@ let f_code0_ghz = tran3.f0_ghz
 let f_code15_ghz = tran1.f15_ghz
 let f_code16_ghz = tran2.f16_ghz
 let f_code31_ghz = tran4.f31_ghz
+let div_ratio_code16 = tran2.div16
+let div_ratio_code0 = tran3.div0
+let div_ratio_code31 = tran4.div31
 print f_code0_ghz f_code15_ghz f_code16_ghz f_code31_ghz step_15_16_pct band_top_pct band_bottom_pct tap_peak_code16_v
+print div_ratio_code0 div_ratio_code16 div_ratio_code31
 .endc
 
 .end

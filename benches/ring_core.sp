@@ -22,10 +22,8 @@ ring core with its neighbours: frequency at codes 15 and 16, Vctrl 0.6 V
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
-* bias generator, 50 uA sunk from iref by an NMOS mirror
-ibias vdl nref 50u
-xgr nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+* bias generator, the datasheet's 50 uA sunk from iref
+ibias iref 0 50u
 
 * block biases, 50 uA each from the DAC's reference gate
 xbr ibr iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5

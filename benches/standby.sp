@@ -9,10 +9,8 @@ qro standby current with en held low, from a transient after the supply has sett
 vdd vdd 0 pwl(0 0 1n {vdd})
 vdl vdl 0 pwl(0 0 1n {vdd})
 
-* bias generator, 50 uA sunk from iref by an NMOS mirror
-ibias vdl nref 50u
-xgr nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+* bias generator, the datasheet's 50 uA sunk from iref, rising with the supply
+ibias iref 0 pwl(0 0 1n 50u)
 
 * en held low through a gate-like source
 ven ens 0 0

@@ -13,10 +13,8 @@ start-up from power-up at codes 16, 0 and 31, and with vbp held at VDD until ena
 vdd vdd 0 pwl(0 0 1u {vdd})
 vdl vdl 0 pwl(0 0 1u {vdd})
 
-* bias generator, 50 uA sunk from iref by an NMOS mirror
-ibias vdl nref 50u
-xgr nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+* bias generator, the datasheet's 50 uA sunk from iref, rising with the supply
+ibias iref 0 pwl(0 0 1u 50u)
 
 * enable 300 ns after the supply has reached VDD, as the datasheet requires
 ven ens 0 pwl(0 0 1.3u 0 1.30005u {vdd})

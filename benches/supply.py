@@ -43,7 +43,7 @@ def frequency_at(code: int, vctrl: float, supply_offset_v: float) -> float:
     name = f"supply_c{code}_v{round(vctrl * 1000)}_s{round(supply_offset_v * 1e4)}"
     source = f"vdd vdd 0 {{vdd + {supply_offset_v:.4g}}}\n"
     deck = with_supply(ring.frequency_deck(code, vctrl), source)
-    (f_ghz,) = spice.require(spice.run(name, deck), "f_ghz")
+    (f_ghz,) = spice.require(spice.run(name, deck, may_fail=ring.FREQUENCY_MAY_FAIL), "f_ghz")
     print(f"supply: code {code}, Vctrl {vctrl:.3f} V, supply {supply_offset_v * 1e3:+.1f} mV: {f_ghz:.5f} GHz", flush=True)
     return f_ghz * 1e9
 

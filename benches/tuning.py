@@ -24,6 +24,9 @@ def main() -> int:
     spice.emit("down_pct", 100 * (centre - low) / centre)
     spice.emit("up_pct", 100 * (high - centre) / centre)
 
+    # Divider at the calibrated code, Vctrl 0.6 V
+    spice.emit("div_ratio_cal", points[0.6].div_ratio)
+
     # Replica loop over the tuning range
     spice.emit("vbp_low_v", min(item.vbp_v for item in points.values()))
     spice.emit("vbp_high_v", max(item.vbp_v for item in points.values()))

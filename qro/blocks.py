@@ -45,7 +45,7 @@ class DacSweep(NamedTuple):
 # Noise of the bias chain and the delay cell at one code
 # The whole chain is in the deck as the top level wires it: the DAC, the
 # replica loop with its bias mirror from iref, and four cells on vbn and vbp.
-# The chip's generator feeds iref through an NMOS mirror, and every pin
+# The chip's generator sinks exactly 50 uA from iref, and every pin is fed
 # through 1 kohm. One cell is held at balance with its outputs crossed, and
 # drives the cell under test, which drives the last two as in the ring. The
 # cell under test draws its supply through 1 ohm, so the noise of that node
@@ -72,10 +72,8 @@ NOISE_CHAIN = """
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
-* bias generator, 50 uA sunk from iref by an NMOS mirror
-ibias vdl nref 50u
-xgr nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+* bias generator, the datasheet's 50 uA sunk from iref
+ibias iref 0 50u
 
 * pins, each through 1 kohm; calibration done, so the DAC's filter is in
 ven ens 0 {vdd}
@@ -411,9 +409,11 @@ def ring_with_vref(code: int, vctrl: float, waveforms: str = "", loads: tuple[fl
     if loads:
         deck += f"\n* loads that move vref alone\nrvl xdut.xrep.xloop.vref 0 {loads[0]:.6g}\nrvh vdd xdut.vmid {loads[1]:.6g}\n"
         name += "_vref"
-    values = spice.run(name, deck)
-    f_ghz, vbp_v, rep_error_mv, a_v, vref_v = spice.require(values, "f_ghz", "vbp_v", "rep_error_mv", "a_v", "vref_v")
-    point = ring.RingPoint(f_ghz * 1e9, vbp_v, rep_error_mv, a_v)
+    values = spice.run(name, deck, may_fail=ring.FREQUENCY_MAY_FAIL)
+    f_ghz, vbp_v, rep_error_mv, a_v, vref_v, div_ratio = spice.require(
+        values, "f_ghz", "vbp_v", "rep_error_mv", "a_v", "vref_v", "div_ratio"
+    )
+    point = ring.RingPoint(f_ghz * 1e9, vbp_v, rep_error_mv, a_v, div_ratio)
     if loads:
         print(f"model: code {code}, Vctrl {vctrl:.2f} V, vref moved to {vref_v:.4f} V: {f_ghz:.4f} GHz, vbp {vbp_v:.4f} V", flush=True)
     else:

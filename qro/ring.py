@@ -27,10 +27,8 @@ FIXTURE = """
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
-* bias generator, 50 uA sunk from iref by an NMOS mirror
-ibias vdl nref 50u
-xgr nref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xgm iref nref 0 0 sg13_lv_nmos w=4u l=1u ng=1
+* bias generator, the datasheet's 50 uA sunk from iref
+ibias iref 0 50u
 
 * enable at 0.5 ns from a gate-like source
 ven ens 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)
@@ -54,7 +52,7 @@ cld div_clk 0 5f
 
 FREQUENCY_CONTROL = """
 .control
-save v(vdd) v(clk_i) v(clk_q) v(xdut.vbp) v(xdut.xrep.xloop.rep) v(xdut.xrep.xloop.vref)
+save v(vdd) v(clk_i) v(clk_q) v(div_clk) v(xdut.vbp) v(xdut.xrep.xloop.rep) v(xdut.xrep.xloop.vref)
 + v(xdut.r2p) v(xdut.r2n) v(xdut.r4p) v(xdut.r4n)
 tran 4p 34n
 meas tran vsup avg v(vdd) from=1n to=2n
@@ -69,9 +67,20 @@ let rep_error_mv = 1e3 * rep_error_v
 let tap_i = v(xdut.r4p) - v(xdut.r4n)
 meas tran a_v max tap_i from=24n to=34n
 print f_ghz vbp_v rep_error_mv a_v
+let dva = 0
+let dvb = 0
+meas tran dva when v(div_clk)=$&vh rise=1 from=24n
+meas tran dvb when v(div_clk)=$&vh rise=4 from=24n
+let div_ratio = (dvb gt dva) * abs(dvb - dva) / 3 * f_ghz * 1e9
+print div_ratio
 WAVEFORMS
 .endc
 """
+
+# The divider's ratio is read over three div_clk periods. Its edge times are
+# preset to 0, so a divider that gives too few edges reads a ratio of 0 and
+# its failed measures are expected.
+FREQUENCY_MAY_FAIL = ("dva", "dvb")
 
 # I and Q at the taps and at the buffer outputs, for the quadrature model
 WAVEFORM_LINES = """set wr_vecnames
@@ -152,25 +161,29 @@ class RingPoint(NamedTuple):
     vbp_v: float
     rep_error_mv: float
     a_v: float
+    div_ratio: float
 
 
 def point(code: int, vctrl: float = 0.6, waveforms: str = "") -> RingPoint:
-    """Ring frequency, vbp, replica error and tap peak at one code and Vctrl.
+    """Ring frequency, vbp, replica error, tap peak and divider ratio at one code and Vctrl.
 
-    The frequency is taken over 15 periods of clk_i after 24 ns, and the
-    taps' differential peak (r4) over the same 10 ns. With waveforms set,
-    the run also writes I and Q at the taps and the outputs into that file
-    of the run folder.
+    The frequency is taken over 15 periods of clk_i after 24 ns, the taps'
+    differential peak (r4) over the same 10 ns, and the divider's ratio
+    over three div_clk periods from 24 ns. With waveforms set, the run also
+    writes I and Q at the taps and the outputs into that file of the run
+    folder.
     """
     name = f"ring_c{code}_v{round(vctrl * 1000)}"
-    values = spice.run(name, frequency_deck(code, vctrl, waveforms))
-    f_ghz, vbp_v, rep_error_mv, a_v = spice.require(values, "f_ghz", "vbp_v", "rep_error_mv", "a_v")
+    values = spice.run(name, frequency_deck(code, vctrl, waveforms), may_fail=FREQUENCY_MAY_FAIL)
+    f_ghz, vbp_v, rep_error_mv, a_v, div_ratio = spice.require(
+        values, "f_ghz", "vbp_v", "rep_error_mv", "a_v", "div_ratio"
+    )
     print(
         f"ring: code {code}, Vctrl {vctrl:.2f} V: {f_ghz:.4f} GHz, vbp {vbp_v:.3f} V, "
-        f"replica error {rep_error_mv:.1f} mV, tap peak {a_v:.3f} V",
+        f"replica error {rep_error_mv:.1f} mV, tap peak {a_v:.3f} V, divider ratio {div_ratio:.3f}",
         flush=True,
     )
-    return RingPoint(f_ghz * 1e9, vbp_v, rep_error_mv, a_v)
+    return RingPoint(f_ghz * 1e9, vbp_v, rep_error_mv, a_v, div_ratio)
 
 
 def frequency(code: int, vctrl: float = 0.6) -> float:

@@ -485,7 +485,7 @@ def test_ring_deck_without_its_print_line_fails(monkeypatch):
 
 def test_ring_deck_with_loads_names_both_nodes(monkeypatch):
     decks = {}
-    values = {"f_ghz": 2.57, "vbp_v": 0.3036, "rep_error_mv": 8.8, "a_v": 0.19, "vref_v": 0.7949}
+    values = {"f_ghz": 2.57, "vbp_v": 0.3036, "rep_error_mv": 8.8, "a_v": 0.19, "vref_v": 0.7949, "div_ratio": 4.0}
     monkeypatch.setattr(blocks.ring, "frequency_deck", lambda code, vctrl, waveforms="": f".control\n{blocks.VREF_PRINT}.endc\n")
     monkeypatch.setattr(spice, "run", lambda name, body, may_fail=(): decks.setdefault(name, body) and values)
     point, vref = blocks.ring_with_vref(16, 0.6, loads=(3.2e4, 3.4e4))
