@@ -1,115 +1,170 @@
 * div4: ring divide-by-4 for the calibration counter
-* Topology: two cascaded CML master-slave divide-by-2 stages with rsil loads,
-* each clock AC-coupled by cap_cmim onto mirror-biased NMOS clock devices (data
-* pair over a clock device, no tail), then a comparator and a kit nor2 to
-* div_clk. The counter needs one edge a period, not a matched delay or duty
-* cycle, so the converter is a plain mirror-loaded pair and not the I/Q
-* buffer: five MOS and a kit nor2_2 on 50 uA, where the copy of cml2cmos
-* had 69 MOS and the analog power at typ was 0.55 mW higher.
+* Topology: two-stage CML input amplifier, then two cascaded CML master-slave
+* divide-by-2 stages with rsil loads, each latch with a mirrored NMOS tail and
+* a clock pair that steers it between the track and hold pairs, all
+* DC-coupled, then a comparator and a kit nor2 to div_clk.
 
-.subckt div4_stage1 cp cn qp qn vb vl vss
-* clock coupling
-* 150 fF against about 60 fF of gates and resistor on the gate side, and
-* 5 kohm of rsil to vb
-xcp cp gp cap_cmim w=10u l=10u
-xcn cn gn cap_cmim w=10u l=10u
-xrp vb gp vss rsil w=0.5u l=360u
-xrn vb gn vss rsil w=0.5u l=360u
+.subckt div4_bias ib vtrack enb vdd vss
+* ib reference
+* 50 uA from the top level, 16.7 uA/um
+xnd ib ib vss vss sg13_lv_nmos w=3u l=0.13u ng=3
 
-* master loads
-* 1.3 kohm, so the latch holds at the clock crossing down to 1.2 GHz at ff_cold
-xlm1 vl mp vss rsil w=1u l=185u
-xlm2 vl mn vss rsil w=1u l=185u
+* tracking reference
+* About 43 uA at typ, (vdd - Vgs) over rsil. The CML tails take about half of
+* their current from each reference, so their current falls as rsil rises and
+* the load swings stay within about 25% of their mean over the corners, where
+* tails copied from ib alone would move them by 2:1. The switch opens with
+* enb, so both references carry nothing while disabled.
+xsw vs enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xrx vs vtrack vss rsil w=0.5u l=980u
+xnr vtrack vtrack vss vss sg13_lv_nmos w=2.7u l=0.13u ng=3
+.ends div4_bias
 
-* master, tracks while cp is high
-* Clock devices are 3.5x the reference diode (175 uA quiescent each), and
-* the clock swing lifts their mean to about 0.22 mA.
-xm1 mn qn sm vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm2 mp qp sm vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm3 sm gp vss vss sg13_lv_nmos w=14u l=0.13u ng=14
-* hold pair wider than the data pair for a loop gain above 1 at the crossing
-xm4 mn mp hm vss sg13_lv_nmos w=12u l=0.13u ng=6
-xm5 mp mn hm vss sg13_lv_nmos w=12u l=0.13u ng=6
-xm6 hm gn vss vss sg13_lv_nmos w=14u l=0.13u ng=14
+.subckt div4_input inp inn op on ib vdd vss
+* loads
+* 1.6 kohm, 0.23 V below vdd at typ
+xlp vdd on vss rsil w=0.5u l=117u
+xln vdd op vss rsil w=0.5u l=117u
 
-* slave loads
-xls1 vl qp vss rsil w=1u l=185u
-xls2 vl qn vss rsil w=1u l=185u
+* input pair
+* wide for gm/I at 6 uA/um, which also puts the tap load at about 45 fF a
+* side, the load that the ring's band assumes
+xpa on inp tail vss sg13_lv_nmos w=24u l=0.13u ng=4
+xpb op inn tail vss sg13_lv_nmos w=24u l=0.13u ng=4
 
-* slave, tracks while cn is high
-xs1 qn mp ss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xs2 qp mn ss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xs3 ss gn vss vss sg13_lv_nmos w=14u l=0.13u ng=14
-xs4 qn qp hs vss sg13_lv_nmos w=12u l=0.13u ng=6
-xs5 qp qn hs vss sg13_lv_nmos w=12u l=0.13u ng=6
-xs6 hs gp vss vss sg13_lv_nmos w=14u l=0.13u ng=14
+* tail
+* 290 uA from ib alone, so that div4_dummy, which has no enable and no
+* tracking reference, biases its copy exactly the same at every corner
+xt tail ib vss vss sg13_lv_nmos w=15u l=0.13u ng=6
+
+cwop op vss 3f
+cwon on vss 3f
+.ends div4_input
+
+.subckt div4_driver inp inn op on ib vtrack vdd vss
+* loads
+* 1.5 kohm, 0.27 V below vdd at typ, which is the common mode of the stage-1
+* clock gates
+xlp vdd on vss rsil w=0.5u l=109u
+xln vdd op vss rsil w=0.5u l=109u
+
+* pair
+* small, so the load it adds stays below that of the clock gates
+xpa on inp tail vss sg13_lv_nmos w=8u l=0.13u ng=2
+xpb op inn tail vss sg13_lv_nmos w=8u l=0.13u ng=2
+
+* tail
+* 370 uA at typ, split between the two references
+xt tail ib vss vss sg13_lv_nmos w=11u l=0.13u ng=6
+xtr tail vtrack vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+cwop op vss 3f
+cwon on vss 3f
+.ends div4_driver
+
+.subckt div4_latch1 dp dn qp qn gt gh ib vtrack vdd vss
+* loads
+* 1.8 kohm, 0.49 V swing at typ, for a hold loop gain just above 1 at the
+* clock crossing. The stage then runs free at 1.4 to 2.6 GHz over the corners
+* when unclocked, so it never rests balanced before the taps swing.
+xl1 vdd qp vss rsil w=0.5u l=130u
+xl2 vdd qn vss rsil w=0.5u l=130u
+
+* track pair
+* switches the tail fully with the other latch's swing
+xd1 qn dp st vss sg13_lv_nmos w=6u l=0.13u ng=2
+xd2 qp dn st vss sg13_lv_nmos w=6u l=0.13u ng=2
+
+* hold pair
+xh1 qn qp sh vss sg13_lv_nmos w=7u l=0.13u ng=2
+xh2 qp qn sh vss sg13_lv_nmos w=7u l=0.13u ng=2
+
+* clock pair
+* 4 um, as the clock gates are most of the driver's load
+xct st gt tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xch sh gh tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* tail
+* 280 uA at typ
+xt tail ib vss vss sg13_lv_nmos w=10u l=0.13u ng=4
+xtr tail vtrack vss vss sg13_lv_nmos w=9u l=0.13u ng=4
+
+cwst st vss 1f
+cwsh sh vss 1f
+cwtl tail vss 1f
+cwqp qp vss 3f
+cwqn qn vss 3f
+.ends div4_latch1
+
+.subckt div4_stage1 gp gn qp qn ib vtrack vdd vss
+* master, tracks while gp is high
+xm qn qp mp mn gp gn ib vtrack vdd vss div4_latch1
+
+* slave, tracks while gn is high
+xs mp mn qp qn gn gp ib vtrack vdd vss div4_latch1
 
 * start offset
-* About 1 uA pulled from one side of each latch sets its state as the supply
-* comes up, so the start never rests on roundoff.
-xom mn vb vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-xos qn vb vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+* About 2 uA pulled from one side of each latch, so the start never rests on
+* roundoff
+xom mn ib vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+xos qn ib vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 
-* wire loads
-* estimated bottom plate and gate routing, and the local latch nets
 cwgp gp vss 3f
 cwgn gn vss 3f
-cwmp mp vss 3f
-cwmn mn vss 3f
-cwqp qp vss 4f
-cwqn qn vss 4f
 .ends div4_stage1
 
-.subckt div4_stage2 cp cn qp qn vb vl vss
-* clock coupling
-xcp cp gp cap_cmim w=8u l=8u
-xcn cn gn cap_cmim w=8u l=8u
-xrp vb gp vss rsil w=0.5u l=360u
-xrn vb gn vss rsil w=0.5u l=360u
+.subckt div4_latch2 dp dn qp qn gt gh ib vtrack vdd vss
+* loads
+* 3.4 kohm, 0.36 V swing at typ
+xl1 vdd qp vss rsil w=0.5u l=250u
+xl2 vdd qn vss rsil w=0.5u l=250u
 
-* master loads
-* 2.1 kohm
-xlm1 vl mp vss rsil w=1u l=300u
-xlm2 vl mn vss rsil w=1u l=300u
+* track pair
+* 6 um at 17 uA/um, so the pair's source stays above the clock pair's
+* source by a drain saturation voltage with the gates at the stage-1 levels
+xd1 qn dp st vss sg13_lv_nmos w=6u l=0.13u ng=1
+xd2 qp dn st vss sg13_lv_nmos w=6u l=0.13u ng=1
 
-* master, tracks while cp is high
-* clock devices 1.75x the reference diode, about 0.13 mA mean each
-xm1 mn qn sm vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm2 mp qp sm vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm3 sm gp vss vss sg13_lv_nmos w=7u l=0.13u ng=7
-xm4 mn mp hm vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm5 mp mn hm vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm6 hm gn vss vss sg13_lv_nmos w=7u l=0.13u ng=7
+* hold pair
+xh1 qn qp sh vss sg13_lv_nmos w=6u l=0.13u ng=1
+xh2 qp qn sh vss sg13_lv_nmos w=6u l=0.13u ng=1
 
-* slave loads
-xls1 vl qp vss rsil w=1u l=300u
-xls2 vl qn vss rsil w=1u l=300u
+* clock pair
+* a light load on the stage-1 outputs
+xct st gt tail vss sg13_lv_nmos w=4u l=0.13u ng=1
+xch sh gh tail vss sg13_lv_nmos w=4u l=0.13u ng=1
 
-* slave, tracks while cn is high
-xs1 qn mp ss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xs2 qp mn ss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xs3 ss gn vss vss sg13_lv_nmos w=7u l=0.13u ng=7
-xs4 qn qp hs vss sg13_lv_nmos w=8u l=0.13u ng=4
-xs5 qp qn hs vss sg13_lv_nmos w=8u l=0.13u ng=4
-xs6 hs gp vss vss sg13_lv_nmos w=7u l=0.13u ng=7
+* tail
+* 100 uA at typ
+xt tail ib vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+xtr tail vtrack vss vss sg13_lv_nmos w=2.8u l=0.13u ng=1
+
+cwst st vss 1f
+cwsh sh vss 1f
+cwtl tail vss 1f
+cwqp qp vss 3f
+cwqn qn vss 3f
+.ends div4_latch2
+
+.subckt div4_stage2 gp gn qp qn ib vtrack vdd vss
+* master, tracks while gp is high
+xm qn qp mp mn gp gn ib vtrack vdd vss div4_latch2
+
+* slave, tracks while gn is high
+xs mp mn qp qn gn gp ib vtrack vdd vss div4_latch2
 
 * start offset
-xom mn vb vss vss sg13_lv_nmos w=0.15u l=2u ng=1
-xos qn vb vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+xom mn ib vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+xos qn ib vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 
-* wire loads
 cwgp gp vss 2f
 cwgn gn vss 2f
-cwmp mp vss 3f
-cwmn mn vss 3f
-cwqp qp vss 4f
-cwqn qn vss 4f
 .ends div4_stage2
 
-.subckt div4_conv inp inn out vb enb vdd vss
+.subckt div4_conv inp inn out ib enb vdd vss
 * tail
-* the reference diode's copy, 50 uA
-xt tail vb vss vss sg13_lv_nmos w=4u l=0.13u ng=4
+* 57 uA from ib
+xt tail ib vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 
 * pair and mirror load
 * inn on the diode side, so o1 falls while inp is high
@@ -126,28 +181,27 @@ cwo1 o1 vss 2f
 .ends div4_conv
 
 .subckt div4 inp inn out ib enb vdd vss
-* reference diode
-* 50 uA from the top-level mirror, 1 um fingers at 12.5 uA/um
-xnd ib ib vss vss sg13_lv_nmos w=4u l=0.13u ng=4
+* references
+xbias ib vtrack enb vdd vss div4_bias
 
-* latch supply switch
-* The stages are switched at their loads, not at the clock bias, so the clock
-* gates and their coupling caps stay charged while disabled and the divider
-* runs within a few clock periods of enb falling. It costs about 50 mV.
-xhd vl enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20
+* input amplifier
+* From the taps to the stage-1 clock gates, a gain of 3.7 to 5.5 at 1.5 GHz
+* and 1.7 to 2.7 at 4 GHz over the corners
+xin inp inn ep en ib vdd vss div4_input
+xdrv ep en cp cn ib vtrack vdd vss div4_driver
 
 * divide-by-2 stages
-xst1 inp inn ap an ib vl vss div4_stage1
-xst2 ap an bp bn ib vl vss div4_stage2
+* Both clock inputs are DC-coupled. The stage-1 outputs sit about 0.25 V below
+* vdd, which leaves the stage-2 tail and clock pair in saturation.
+xst1 cp cn ap an ib vtrack vdd vss div4_stage1
+xst2 ap an bp bn ib vtrack vdd vss div4_stage2
 
 * CML to CMOS
 xconv bp bn out ib enb vdd vss div4_conv
 
 * wire loads
-* stage 1 to stage 2, stage 2 to the converter and the switched supply
-cwap ap vss 5f
-cwan an vss 5f
-cwbp bp vss 5f
-cwbn bn vss 5f
-cwvl vl vss 20f
+cwap ap vss 4f
+cwan an vss 4f
+cwbp bp vss 4f
+cwbn bn vss 4f
 .ends div4

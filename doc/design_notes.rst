@@ -1199,8 +1199,93 @@ points of 1.5, 2.1 and 4 GHz by 0.072 and 0.09 V):
 
 No sizing of this stage holds the three frequencies at both amplitudes over
 the corners. A latch whose tail current a differential clock pair steers
-would keep its swing whatever the clock swing. It is not designed, and the
-``div4`` bench still drives 0.18 V a side.
+keeps its swing whatever the clock swing; the next entry describes the
+divider built on it.
+
+Divider stalled at ff_cold from the product's start
+---------------------------------------------------
+
+The whole circuit at ff_cold, with iref sinking exactly 50 uA, gave no
+div_clk edge at codes 0 and 16 (ring at 1.97 and 2.50 GHz, ``ring`` bench)
+and at the calibrated code 17 (``tuning`` bench), both ``signoff sim``; code
+31 (2.94 GHz) divided. The first stage divided, with 0.23 V of differential
+peak at its outputs, and the second stayed balanced at 0.015 V (scratch deck
+of the whole circuit at code 16). The divider is enabled with en several ns
+before the ring's swing reaches it. Unclocked, its latches settled balanced,
+and the first stage's class-A clock devices gave a swing that followed the
+taps' 0.09 V a side, too small to pull the second stage out. A count below
+16 lowers the code, so from a start code of 16 with a step of 8 the search
+ends at code 1, about 2.0 GHz at ff_cold (the logic's steps worked by hand,
+not simulated).
+
+The benches had passed for three reasons. The whole-circuit fixture sank
+iref through an NMOS mirror from its own supply, which gave 52.9 uA at
+ff_cold (47.1 uA at ss_cold), and at 52.9 uA the divider escaped. The
+``div4`` bench drove 0.18 V a side with the clock running before enable.
+The ``calibration`` bench runs only the logic's last step, where a dead
+divider costs one code. Every whole-circuit bench now sinks 50 uA at iref,
+and the ``div4`` bench drives 0.087 V a side (the taps' least, at ss_hot)
+and 0.07 V, with its clock starting 10 ns after en. On that bench the old
+divider gave too few output edges at 1.5 and 2.5 GHz at ff_cold, at 1.5 GHz
+at ss_cold and at 4 GHz at ss_hot (``signoff sim``).
+
+The divider now has a two-stage CML input amplifier and latches whose
+tails a clock pair steers, all DC-coupled. From the taps to the stage-1
+clock gates the gain is 3.7 to 5.5 at 1.5 GHz and 1.7 to 2.7 at 4 GHz over
+the corners. Half of each CML tail comes from a second reference, (vdd -
+Vgs) over rsil, so the tails fall as rsil rises and the stage-1 swing stays
+within about 25% of its mean over the corners and crossings. The stage-1
+hold loop's gain at the clock crossing is just above 1, so unclocked the
+stage runs free at 1.4 to 2.6 GHz and never rests balanced before the taps
+swing. div4_dummy copies the input amplifier and loads it with off NMOS in
+place of the driver's gates. Its input capacitance at 2.5 GHz is within
+2.5% of div4's at the four corners, 45 fF a side at typ as before (.ac,
+scratch). A cap_cmim copy of that load missed by 5% at ss_hot.
+
+Attempts (scratch, the ``div4`` bench at the four corners):
+
+* Tail-steered latches with no amplifier: at ff_cold stage 1 ran free
+  faster than half of 1.5 GHz, and stage 2 stayed balanced while its
+  clock, through coupling capacitors, was 0.07 V a side.
+* Loads of 0.83 kohm with 4 um hold pairs: hold gain 0.66 to 0.93, and the
+  latches never left balance.
+* Hold gain 1.65 in full hold but 0.92 at the clock crossing: at 1 to 1.5
+  GHz the slow crossings of the sine left both latches half transparent,
+  which erased the stored state.
+* Clock gates biased at 0.98 V: the clock pairs sat in triode (0.04 V).
+* Clock gates biased through a PMOS pseudo-resistor behind coupling
+  capacitors: still charging 10 ns after en at ss_hot (0.27 V against
+  0.70 V). Through rsil: the coupling lost 25% to 45% of the swing.
+* One CML preamplifier, AC-coupled: a gain of about 1.0 at 4 GHz.
+  DC-coupled at 300 uA: 1.2 to 1.4 at 4 GHz, so 4 GHz failed at ss_hot; at
+  412 uA the four corners passed and ss_hot_bcs failed. Its gain at 4 GHz
+  is set by its gain-bandwidth, so wider pairs or larger loads do not
+  raise it. A common-mode resistor that set the preamplifier's output at
+  the stage-1 bias put it 0.44 V below vdd at ss_hot and starved stage 1.
+* Stage 2 with 3 um pairs: it grew from balance over 8 to 15 ns at
+  ss_hot_bcs, too late for the window from 16 ns, and a larger start
+  offset made it worse.
+* Tails copied from ib alone: the hold gain fell below 1 at ss_hot_bcs and
+  the swing was too low at ss_cold. With 38% from the second reference the
+  stage-1 swing spread from 0.6 to 1.23 times its typical value.
+* A converter with a 6 um tail loaded stage 2, and 4 GHz at ss_hot failed
+  with ib at 45 uA.
+
+Every ratio of the ``div4`` bench now lies within 3.9998 to 4.0000 at the
+four corners (``signoff sim``), at the four crossings (``make crossings
+CROSS_BENCHES=div4``), and with ib at 45 and 55 uA at ff_cold and ss_hot
+(scratch). On the whole circuit div_clk
+divides the running ring by 4.00 at codes 0, 16 and 31 (``ring`` bench)
+and at the calibrated code (``tuning`` bench) at every corner (``signoff
+sim``, each within 3.998 to 4.007). div4 draws 1.57 mA and div4_dummy 0.29
+mA at typ, against 1.09 and 0.67 mA before (``div4`` bench and scratch).
+
+Because stage 1 runs free when unclocked, a ring stopped at balance no
+longer reads as a count below 16: div_clk then runs at 0.36 to 0.66 GHz
+(``div4`` bench before its clock starts, scratch), 37 to 67 counts a window.
+The search's stall rule still catches a divider that stops, and a stalled
+ring is excluded by the ring starting at every code at every corner. This
+is listed in ``signoff/pending``.
 
 I/Q error at three sigma
 ------------------------

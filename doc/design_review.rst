@@ -120,7 +120,9 @@ README's results table.
      - A stalled ring counts 0 and walks the search upward.
      - medium
      - A count below 16 lowers the code. The pair is sized so that the ring
-       runs at code 31 with Vctrl at VDD.
+       runs at code 31 with Vctrl at VDD. The divider now runs free when
+       unclocked, so a stalled ring no longer counts below 16 (listed as
+       ``stall_count``).
      - cocotb case with 0 counts above code 22 (``logic`` bench). The ring
        at ss_hot, code 31 and Vctrl at 1.08 V is not run yet.
    * - 1
@@ -471,3 +473,10 @@ taken by its redraw, which has not been done; they stand in
        run, checked against the model's law.
      - ``tests/test_model.py``, ``tests/test_model_noise.py``, and the
        ``model`` bench's own row ``model_law_table``.
+   * - F28
+     - At ff_cold with iref at 50 uA the divider never divided from the
+       product's start.
+     - high
+     - Input amplifier and latches with tail-steering clock pairs, all
+       DC-coupled.
+     - ``div4``, ``ring`` and ``tuning`` benches at every corner.
