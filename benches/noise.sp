@@ -12,7 +12,7 @@ vdl vdl 0 {vdd}
 .param high = 0
 ibias iref 0 50u
 ven ens 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)
-ren ens en 1k
+xen en ens vdl 0 sg13g2_buf_1
 vk0 k0 0 0
 vk1 k1 0 0
 vk2 k2 0 0

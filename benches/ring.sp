@@ -14,9 +14,9 @@ vdl vdl 0 {vdd}
 * bias generator, the datasheet's 50 uA sunk from iref
 ibias iref 0 50u
 
-* enable at 0.5 ns from a gate-like source
+* enable at 0.5 ns from a kit buf_1, the driver that the datasheet names
 ven ens 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)
-ren ens en 1k
+xen en ens vdl 0 sg13g2_buf_1
 
 * code: bits 0 to 3 from low, bit 4 from high, each through a source impedance
 .param low = 1 high = 0

@@ -33,12 +33,12 @@ xbi ibi iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 xbq ibq iref vdd vdd sg13_lv_pmos w=10u l=1u ng=5
 
 * enables
-* en at 0.5 ns through a kit inverter pair; enb and fast from the gates
-* that qro_top uses, with calibration done (fast low once en is high)
+* en at 0.5 ns from a kit buf_1 into qro_top's enable buffer; enb and fast
+* from the gates that qro_top uses, with calibration done (fast low once en
+* is high)
 ven ens 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)
-xe1 enx ens vdl 0 sg13g2_inv_1
-xe2 eng enx vdl 0 sg13g2_inv_1
-ren eng en 1k
+xe1 enp ens vdl 0 sg13g2_buf_1
+xenb en enp vdd 0 sg13g2_buf_16
 xdone doneg vdd 0 sg13g2_tiehi
 xien enbg en vdd 0 sg13g2_inv_2
 renb enbg enb 1k

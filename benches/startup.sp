@@ -16,9 +16,10 @@ vdl vdl 0 pwl(0 0 1u {vdd})
 * bias generator, the datasheet's 50 uA sunk from iref, rising with the supply
 ibias iref 0 pwl(0 0 1u 50u)
 
-* enable 300 ns after the supply has reached VDD, as the datasheet requires
+* enable 300 ns after the supply has reached VDD, as the datasheet requires,
+* from a kit buf_1, the driver that the datasheet names
 ven ens 0 pwl(0 0 1.3u 0 1.30005u {vdd})
-ren ens en 1k
+xen en ens vdl 0 sg13g2_buf_1
 
 * code 16, or 0 with msb = 0, or 31 with lsbs = 1; Vctrl 0.6 V; each
 * through a source impedance

@@ -14,9 +14,9 @@ vdl vdl 0 pwl(0 0 1u {vdd})
 * bias generator, the datasheet's 50 uA sunk from iref, rising with the supply
 ibias iref 0 pwl(0 0 1u 50u)
 
-* enable 300 ns after the supply has reached VDD
+* enable 300 ns after the supply has reached VDD, from a kit buf_1
 ven ens 0 pwl(0 0 1.3u 0 1.30005u {vdd})
-ren ens en 1k
+xen en ens vdl 0 sg13g2_buf_1
 
 * code 16, Vctrl 0.6 V; each through a source impedance
 .param msb = 1 lsbs = 0

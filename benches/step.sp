@@ -14,9 +14,9 @@ vdl vdl 0 {vdd}
 * bias generator, the datasheet's 50 uA sunk from iref
 ibias iref 0 50u
 
-* enable at 0.5 ns from a gate-like source
+* enable at 0.5 ns from a kit buf_1, the driver that the datasheet names
 ven ens 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)
-ren ens en 1k
+xen en ens vdl 0 sg13g2_buf_1
 
 * code 24, then 16 at 60 ns, then 17 at 160 ns
 * Each bit switches with a logic edge through a gate's source impedance.

@@ -7,7 +7,11 @@
 .subckt qro_top vdd vss iref en vctrl div_clk code0 code1 code2 code3 code4
 + cal_done clk_i clk_q
 * enable
-xien enb en vdd vss sg13g2_inv_2
+* en reaches the start-up pull's RC, the DAC's switches and the replica
+* through a kit buf_16, so the pin is one gate load and the start does not
+* follow the driver's edge
+xenb eni en vdd vss sg13g2_buf_16
+xien enb eni vdd vss sg13g2_inv_2
 
 * reference filter bypass
 * The DAC's reference filters are bypassed while en is low, until the
@@ -15,7 +19,7 @@ xien enb en vdd vss sg13g2_inv_2
 * pair's reference recovers from its kick at en. The last case covers a
 * restart with cal_done still high. dsl ramps through the PMOS
 * pseudo-resistor and is cleared at once when en falls.
-xdr dsl vss en vdd sg13_lv_pmos w=0.15u l=1u ng=1
+xdr dsl vss eni vdd sg13_lv_pmos w=0.15u l=1u ng=1
 xdc dsl vss cap_cmim w=15u l=15u
 xdz dsl enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xds1 dslb dsl vdd vss sg13g2_inv_1
@@ -46,15 +50,15 @@ xc3 d3 code3 vdd vss sg13g2_buf_1
 xc4 d4 code4 vdd vss sg13g2_buf_1
 
 * ring, tails and DAC
-xcore r1p r1n r2p r2n r3p r3n r4p r4n vbp vbn iref vctrl vmid en enb fast
+xcore r1p r1n r2p r2n r3p r3n r4p r4n vbp vbn iref vctrl vmid eni enb fast
 + d0 d1 d2 d3 d4 vdd vss ring_core
-xrep vbp vbn vmid ibr en enb vdd vss replica_bias
+xrep vbp vbn vmid ibr eni enb vdd vss replica_bias
 
 * start-up pull
 * Tap r1p is pulled low from en rising until the RC has charged past the
 * gate threshold (about 4 ns), while the tails come up, so the ring starts
 * from a defined imbalance. The NOR keeps the pull off while en is low.
-xsr en den vss rsil w=0.5u l=214u
+xsr eni den vss rsil w=0.5u l=214u
 xsc den vss cap_cmim w=36u l=36u
 xsg pull enb den vdd vss sg13g2_nor2_1
 xsp r1p pull vss vss sg13_lv_nmos w=4u l=0.13u ng=1

@@ -34,7 +34,7 @@ Ports
      - bias from the chip's reference generator
    * - en
      - in
-     - CMOS
+     - CMOS, one kit buf_16 input (14 fF)
      - starts the DAC, the replica loop, the ring, the divider and the buffers
    * - vctrl
      - in
@@ -63,6 +63,14 @@ Ports
 
 The clock outputs are sized for a kit inv_4 and 20 fF each. div_clk, the ring
 divided by 4, feeds only the calibration counter.
+
+en drives the start-up pull, the DAC's switches and the replica loop
+through an internal kit buf_16, so the pin is a single gate load. The
+start-up figures below assume en driven by a kit sg13g2_buf_1, and are
+timed from en's mid-rail crossing. A weaker driver slows the start: at
+ss_cold and code 16, an en edge of 10 ns (10% to 90%) gives 18.2 ns and
+one of 20 ns gives 18.9 ns, against 16.9 ns from a kit buf_1 (``startup``
+bench's deck with its en source changed, scratch).
 
 Start-up and calibration
 ------------------------

@@ -1287,6 +1287,44 @@ The search's stall rule still catches a divider that stops, and a stalled
 ring is excluded by the ring starting at every code at every corner. This
 is listed in ``signoff/pending``.
 
+Start-up followed en's driver
+-----------------------------
+
+en carried a few pF: the start-up pull's RC (rsil into a 36 um by 36 um
+cap_cmim) and the DAC's switch gates hung on the pin. Its edge, and with it
+the start, followed whatever drove it. The startup bench drove en through
+1 kohm from an ideal step (8.5 ns from 10% to 90%). At ss_cold, code 16,
+the start was 19.6 ns that way, 24.9 ns from a kit buf_1 and 18.5 ns from a
+kit buf_4 (scratch copies of the startup deck at code 16, with the divider
+of that time). The datasheet gave en only as a CMOS input, so a user with a
+small kit gate would have seen 25 ns against 20.
+
+qro_top now feeds everything that en drove from an internal kit buf_16,
+so the pin is one gate load of 14 fF. With en from a kit buf_1, the start
+at ss_cold was 18.9 ns behind an internal buf_4, 17.5 ns behind a buf_8 and
+17.0 ns behind a buf_16 (scratch, as above). The startup bench and every
+whole-circuit bench that starts the ring now drive en from a kit buf_1.
+Start times before and after, with the divider of the previous entry
+(``startup`` bench, ``signoff sim`` at each corner, ns):
+
+.. csv-table::
+   :header: "Case", "typ", "ss_hot", "ff_cold", "ss_cold"
+
+   "code 16, en through 1 kohm", "7.72", "24.39", "11.29", "19.36"
+   "code 16, buf_16 inside, en from buf_1", "6.19", "22.78", "10.81", "16.85"
+   "code 0, before", "5.89", "18.94", "13.90", "16.22"
+   "code 0, after", "4.91", "17.27", "13.61", "13.71"
+   "code 31, before", "10.59", "29.00", "8.21", "22.93"
+   "code 31, after", "8.99", "27.91", "8.45", "20.32"
+   "vbp held high, before", "7.42", "24.12", "11.65", "19.24"
+   "vbp held high, after", "5.67", "22.70", "11.36", "16.70"
+
+The analog power at typ is 18.93 mW against 18.96 mW. A slower edge on
+the pin still slows the start, because the start is timed from en's
+mid-rail crossing: at ss_cold, code 16, an en edge of 10 ns (10% to 90%,
+straight from a ramp source) gave 18.2 ns and one of 20 ns gave 18.9 ns
+(scratch). The datasheet names the driver.
+
 I/Q error at three sigma
 ------------------------
 

@@ -480,3 +480,9 @@ taken by its redraw, which has not been done; they stand in
      - Input amplifier and latches with tail-steering clock pairs, all
        DC-coupled.
      - ``div4``, ``ring`` and ``tuning`` benches at every corner.
+   * - F29
+     - en carried a few pF. From a kit buf_1 the start took 24.9 ns at
+       ss_cold.
+     - medium
+     - An internal kit buf_16 makes en one gate load.
+     - ``startup`` bench, en from a kit buf_1.

@@ -30,9 +30,9 @@ vdl vdl 0 {vdd}
 * bias generator, the datasheet's 50 uA sunk from iref
 ibias iref 0 50u
 
-* enable at 0.5 ns from a gate-like source
+* enable at 0.5 ns from a kit buf_1, the driver that the datasheet names
 ven ens 0 pulse(0 {vdd} 0.5n 50p 50p 1u 2u)
-ren ens en 1k
+xen en ens vdl 0 sg13g2_buf_1
 
 * Vctrl through the loop filter's source impedance
 vct vcts 0 VCTRL
@@ -137,7 +137,7 @@ def fixture(vctrl: float) -> str:
         raise ValueError(f"Vctrl {vctrl} V is outside the port's range")
     cells = kit_cells(
         "sg13g2_inv_4", "sg13g2_inv_2", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_nand2_2",
-        "sg13g2_nor2_1", "sg13g2_nor2_2", "sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo",
+        "sg13g2_nor2_1", "sg13g2_nor2_2", "sg13g2_buf_1", "sg13g2_buf_16", "sg13g2_tiehi", "sg13g2_tielo",
     )
     return cells + schematic_blocks() + FIXTURE.replace("VCTRL", f"{vctrl:.4g}")
 

@@ -154,7 +154,7 @@ reason in `signoff/pending`.
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V (1.08 V to 1.32 V) | one analog supply |
 | iref | in | 50 uA sunk | bias from the chip's generator |
-| en | in | CMOS | starts the DAC, replica loop, ring, divider and buffers |
+| en | in | CMOS, one kit buf_16 input (14 fF) | starts the DAC, replica loop, ring, divider and buffers |
 | vctrl | in | 0 V to VDD, tuned over 0.3 V to 0.9 V | fine tuning, high impedance |
 | refclk | in | CMOS, 156.25 MHz | calibration reference |
 | rst_n | in | CMOS | the search starts when it rises; it may rise with en |
@@ -167,7 +167,9 @@ the CDR loop only then. The search finds the code that gives 2.5 GHz at the
 Vctrl it sees, so a search run at 0.9 V leaves the band too low at 0.6 V and
 uses up the tuning range.
 
-en must rise at least 300 ns after the supply. The DAC's reference gate
+en must rise at least 300 ns after the supply. It feeds one internal kit
+buf_16, and the start-up figures assume a kit sg13g2_buf_1 driving it; a
+slower edge slows the start (datasheet, "Ports"). The DAC's reference gate
 carries about 17 pF of filter capacitance, which the reference diode charges
 from power-up with a time constant of about 76 ns at typ; until it has, the
 DAC's units carry too much current. The filter's bypass stays closed until
