@@ -423,8 +423,10 @@ taken by its redraw, which has not been done; they stand in
    * - F17
      - The divider bench drove twice the taps' swing.
      - medium
-     - The bench drives the taps' swing and 80% of it at 1.5, 2.5 and 4 GHz.
-     - ``div4`` bench at every corner.
+     - The bench drives the taps' least swing (0.087 V a side, at ss_hot)
+       at 1.5, 2.5 and 4 GHz, and 80% of it at 1.5 and 4 GHz, with the
+       clock starting 10 ns after en.
+     - ``div4`` bench at every corner: own rows ``div4_ratio_*``.
    * - F18
      - The transistor calibration could not see a wrong last decision.
      - medium

@@ -134,6 +134,11 @@ the own rows below the specification's are the project's margins.
 | supply_settled | at most 0.25 MHz/mV | 0.131 | 0.995 | 0.102 | 0.837 | extracted core | missed at ss_hot, ss_cold |
 | supply_fast | at most 0.25 MHz/mV | 0.673 | 1.73 | 0.595 | 1.38 | extracted core | missed at typ, ss_hot, ff_cold, ss_cold |
 
+Row power is read by the `startup` bench at code 16 with vctrl at 0.6 V and
+cal_done low, with clk_i and clk_q each into a kit inv_4 and 20 fF. The
+analog power rises with vctrl, because the Vctrl pair adds tail current, so
+that figure is not the block's most over its tuning range.
+
 The drawn blocks in their own configurations: `signoff/tail_dac.toml` signs
 off (DRC, LVS, extraction, dac_monotonic on the extracted DAC at every
 corner, worst 1.09% at ss_hot, with four delay cells at balance and the
