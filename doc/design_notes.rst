@@ -1325,6 +1325,22 @@ mid-rail crossing: at ss_cold, code 16, an en edge of 10 ns (10% to 90%,
 straight from a ramp source) gave 18.2 ns and one of 20 ns gave 18.9 ns
 (scratch). The datasheet names the driver.
 
+I/Q error over mismatch after the divider
+-----------------------------------------
+
+After the new divider and the en buffer came in, the ``iq`` bench's 20
+samples at typ gave 3.13 degrees at sample 19 (signed sigma 1.58 degrees),
+so the locked row iq_error_mismatch is missed (``signoff sim`` with
+``--samples 20``). ngspice draws each device's mismatch in netlist order,
+and a device with mm_ok=0 takes no draw (a two-device deck showed the
+second device taking the first one's draw), so devices added ahead of the
+buffers give every later device another draw. The divider and its dummy
+alone, with mm_ok=0 on every other device, gave a signed sigma of 0.08
+degrees over seeds 1 to 20 (scratch copy of the sample folder). The miss is
+therefore a new draw of the spread that the buffers and the ring core set,
+1.3 to 1.6 degrees sigma, at which the worst of 20 passes 3 degrees about
+half the time. No netlist order was chosen to get the earlier draw back.
+
 I/Q error at three sigma
 ------------------------
 
