@@ -260,9 +260,13 @@ tail DAC from their drawn layouts.
        third attempt (design notes, "I/Q error, third attempt") balanced
        the taps' two sides in the layout, which removed 0.5 degrees of
        systematic error, and joined the two buffers' PMOS bias nodes:
-       worst 2.37 to 2.72 degrees at typ on four draws, met, with a
-       signed sigma of 1.24 to 1.44 degrees, so a draw of 20 can still
-       miss. At ss_cold, which no row judges, the worst is 4.33 degrees.
+       worst 2.37 to 2.72 degrees at typ on four draws, with a signed
+       sigma of 1.24 to 1.44 degrees, so a draw of 20 can still miss. On
+       the present circuit, whose added devices draw other samples, the
+       row is missed at typ: 3.13 degrees at sample 19, sigma 1.58 degrees
+       (design notes, "I/Q error over mismatch after the divider"); it
+       stands in ``signoff/pending``. At ss_hot and ss_cold, which no row
+       runs, the worst was 3.56 and 4.33 degrees before the supply work.
      - ``iq`` bench, 20 samples (row ``iq_error_mismatch``).
    * - F10
      - A listed qro_top would hide the drawn core.

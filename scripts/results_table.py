@@ -3,7 +3,8 @@
     python3 scripts/results_table.py signoff/qro.toml build/signoff/qro/spec/values.csv [CORNER,...] [--rst]
 
 Prints a Markdown table (an RST csv-table with --rst): each row of the configuration with its limit, the
-figure at each corner (the worst sample's for mismatch rows), the netlist that
+figure at each corner (the worst sample's for mismatch rows, the mean plus and
+less three sigma for a 3sigma row), the netlist that
 the figure came from, and whether it is met at every corner. A row whose bench
 holds a drawn block reads "extracted core" (ring core, tail DAC and delay cell
 from their layouts, the other blocks schematic); "schematic" otherwise, and
@@ -129,7 +130,15 @@ def main(argv):
                 continue
             value = worst(got, row)
             text = f"{value:.3g}"
-            if len(got) > 1:
+            if row.get("statistic") == "3sigma" and len(got) == 2:
+                # signoff writes the mean less and plus three sigma of the samples
+                low, high = sorted(got)
+                text = (f"{high:.3g} (mean + 3 sigma of {row.get('samples')}; "
+                        f"mean - 3 sigma {low:.3g})")
+            elif "statistic" in row:
+                raise SystemExit(f"error: row {row['name']} has statistic {row['statistic']!r} "
+                                 f"with {len(got)} values, which this table does not print")
+            elif len(got) > 1:
                 text += f" (worst of {len(got)})"
             cells.append(text)
             status.append(meets(value, row))
