@@ -2,8 +2,8 @@ Crossings
 =========
 
 Each block's shortest bench was run once, outside CI, at the crossings that
-the specification's ranges allow, on the circuits of the commit that carries
-this file, with the ring core, its delay cells and the tail DAC extracted
+the specification's ranges allow, on 25 December 2026 (the figures came in
+with commit cb00d92), with the ring core, its delay cells and the tail DAC extracted
 (``make extract``) and the other blocks as schematics. Command::
 
     make crossings
@@ -13,6 +13,13 @@ BENCH --corner ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs --samples 0 -j 3
 --out build/crossings/BENCH``. The table is ``scripts/results_table.py`` over
 each bench's ``values.csv``; the start-up figures that are not rows of the
 crossing configuration are read from the bench's log. No mismatch was run.
+The supply work, the new divider and the en buffer came in after that run,
+and the crossings have not been run again on the present circuits, so the
+figures below are those of the earlier circuits. Only the new divider's own
+bench was run at the four crossings (``make crossings CROSS_BENCHES=div4``):
+every ratio lies within 3.9998 to 4.0000 (design notes, "Divider stalled at
+ff_cold from the product's start"); its rows in the table below are those of
+the earlier divider.
 
 .. list-table:: Crossing corners
    :header-rows: 1

@@ -767,7 +767,7 @@ that clk_i did not switch between 16 and 20 ns in any of the 20 samples at
 ss_cold (``iq`` bench through ``signoff sim``).
 
 Repeated time points in the calibrated clocks
---------------------------------------------
+---------------------------------------------
 
 The first clean-clone run after the reltol cut failed the calibration at
 ss_hot and ss_cold: the bench exited after its whole-circuit run because
@@ -1405,3 +1405,15 @@ bench 36 minutes into the run, so it ran at the end beside the faults.
 The supply bench could share the tuning bench's search, and the calibration
 bench's transient could end at the logic's last window; neither is done,
 and ``ci_time`` stands in ``signoff/pending``.
+
+CI time after the divider and the en buffer
+-------------------------------------------
+
+CI on a clean clone of commit c1e7802 took 45 minutes on 8 cores, alone on
+the machine (``signoff run`` of ``qro`` 45 minutes, ``ring_core`` 6 and
+``tail_dac`` 5 beside it), against 54 on commit 2acb204. qro's benches'
+minutes summed to 277 against 332: calibration 64, supply 43, model 29,
+tuning 21, dac 20, replica_step 20, ring 17, startup 16, noise 13, iq 12
+and startup_nopull 10. The planted faults took 4 minutes after the spec
+check. No bench was shortened for it, and ``ci_time`` stands in
+``signoff/pending``.
